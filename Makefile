@@ -1,0 +1,41 @@
+# dhalayoutkit: each view is a target; `make` builds them all under build/.
+#   make signoff   set up, build every view, run `signoff run` on each design
+#   make test      set up, run the tests
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+STAMP  := $(VENV)/.installed
+# the designs signoff judges: every configuration but the locked limits
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all setup gds netlists signoff test clean
+
+all: gds netlists
+
+# A venv over the system's site-packages (klayout is there); pip adds what
+# pyproject.toml names and the machine lacks.
+$(STAMP): pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' \
+	  || { echo "make: $(PYTHON) is older than 3.11"; exit 1; }
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check \
+	  $$($(PY) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*p["dependencies"], *p["optional-dependencies"]["test"])')
+	touch $@
+
+setup: $(STAMP)
+
+gds: $(STAMP)
+	$(PY) -m cells.primitives gds build/gds
+
+netlists: $(STAMP)
+	$(PY) -m cells.primitives spice build/spice
+
+signoff: all
+	@set -e; for c in $(CONFIGS); do signoff run $$c; done
+
+test: $(STAMP)
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

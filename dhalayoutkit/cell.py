@@ -1,0 +1,113 @@
+"""The cell description and the Cell it builds.
+
+A description says what a cell is (device, W, L, fingers, placement pattern,
+ring type); a generator turns it into a Cell holding the layout, the netlist
+subcircuit and the pins. The netlist is written from the description; the
+layout is drawn by the drawing code alone, so a fault in the drawing path
+shows in LVS and not in both views at once.
+"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import tech
+
+
+def size_tag(value_um: float) -> str:
+    """0.15 -> '0p15', 1.0 -> '1', 10.0 -> '10': sizes as they ride in cell names."""
+    return f"{value_um:g}".replace(".", "p")
+
+
+@dataclass(frozen=True)
+class Description:
+    """What a device cell is. Lengths in um; w is the width of one finger."""
+    device: str
+    w: float
+    l: float
+    fingers: int = 1
+    multiplier: int = 1
+    gate_contact: str = "top"       # "top", "bottom" or "both": where the gate strap runs
+    first_terminal: str = "S"       # the diffusion strip at the left end: "S" or "D"
+    pattern: str = ""               # placement pattern of a composite (ABAB, ABBA, ...)
+    ring: str = ""                  # guard ring type of a composite
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        tech.check_kit(self.kit)
+        if self.device not in tech.MOS:
+            raise ValueError(f"unknown device {self.device!r}: known are {', '.join(sorted(tech.MOS))}")
+        kind = tech.MOS[self.device]
+        w_nm, l_nm = tech.to_nm(self.w), tech.to_nm(self.l)
+        if w_nm < kind.w_min:
+            raise ValueError(f"{self.device}: W per finger {self.w} um is under {tech.um(kind.w_min):g} um")
+        if w_nm > kind.w_max:
+            raise ValueError(f"{self.device}: W per finger {self.w} um is over {tech.um(kind.w_max):g} um")
+        if l_nm < kind.l_min:
+            raise ValueError(f"{self.device}: L {self.l} um is under {tech.um(kind.l_min):g} um")
+        if l_nm > kind.l_max:
+            raise ValueError(f"{self.device}: L {self.l} um is over {tech.um(kind.l_max):g} um")
+        if int(self.fingers) != self.fingers or self.fingers < 1:
+            raise ValueError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
+        if int(self.multiplier) != self.multiplier or self.multiplier < 1:
+            raise ValueError(f"multiplier must be a whole number of at least 1, not {self.multiplier!r}")
+        if self.gate_contact not in ("top", "bottom", "both"):
+            raise ValueError(f"gate_contact must be top, bottom or both, not {self.gate_contact!r}")
+        if self.first_terminal not in ("S", "D"):
+            raise ValueError(f"first_terminal must be S or D, not {self.first_terminal!r}")
+
+    @property
+    def kind(self) -> tech.MosKind:
+        return tech.MOS[self.device]
+
+    @property
+    def name(self) -> str:
+        name = f"{self.device}_w{size_tag(self.w)}_l{size_tag(self.l)}_f{self.fingers}"
+        if self.multiplier != 1:
+            name += f"_m{self.multiplier}"
+        if self.gate_contact != "top":
+            name += f"_g{self.gate_contact}"
+        if self.first_terminal != "S":
+            name += "_dfirst"
+        return name
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str          # a key of tech.LAYERS, the metal the pin is on
+    box: kdb.Box        # nm
+
+
+@dataclass
+class Cell:
+    name: str
+    layout: kdb.Layout
+    top: kdb.Cell
+    netlist: str        # one .subckt, its ports in the order of `ports`
+    pins: list = field(default_factory=list)
+
+    @property
+    def ports(self) -> list:
+        seen = []
+        for p in self.pins:
+            if p.name not in seen:
+                seen.append(p.name)
+        return seen
+
+    def write_gds(self, path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        opts = kdb.SaveLayoutOptions()
+        opts.format = "GDS2"
+        opts.gds2_write_timestamps = False   # the same description gives the same bytes
+        opts.select_cell(self.top.cell_index())
+        self.layout.write(str(path), opts)
+        return path
+
+    def write_spice(self, path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.netlist)
+        return path

@@ -1,0 +1,1 @@
+"""Part 1: device primitives, each a function of its description."""

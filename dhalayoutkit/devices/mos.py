@@ -1,0 +1,215 @@
+"""MOS device primitives: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt.
+
+One row of fingers, gates vertical. Seen with the gate strap on top:
+
+    poly gate bar, licon per finger, li bar, mcon, met1 bar     G
+    diffusion: source/drain strips (licon, li, mcon, met1)
+    met2 bus of the strips nearest the diffusion                S (or D)
+    met2 bus of the other strips                                D (or S)
+    body tap: tap, licon, li, mcon, met1                        B
+
+`gate_contact="bottom"` draws the same cell mirrored top to bottom; "both"
+adds a poly and li bar under the diffusion too (no met1 there: the strips'
+met1 passes over it). Implants, LVTN, HVI and the n-well run to the left and
+right boundary, so a cell abutted to itself merges them; every conductor keeps
+tech.EDGE_KEEPOUT from those sides.
+"""
+
+import klayout.db as kdb
+
+from .. import tech
+from .. import netlist as spice
+from ..cell import Cell, Description
+from ..route import cut_column, cut_row, cut_starts, grow_to_area, pin, rect, snap_down, snap_up
+
+T = tech
+
+
+def _strip_width() -> int:
+    return T.LICON_GATE_S + T.LICON + T.LICON_GATE_S
+
+
+def _end_width() -> int:
+    return max(T.DIFF_PAST_GATE, T.LICON_GATE_S + T.LICON + T.DIFF_ENC_LICON)
+
+
+def draw_mos(cell: kdb.Cell, d: Description) -> dict:
+    """Draw the device of `d` into `cell`, boundary's lower left at (0, 0).
+
+    Returns the boundary and the box of each terminal's strap, keyed D, G, S, B.
+    """
+    k = d.kind
+    wf = T.to_nm(d.w)
+    gl = T.to_nm(d.l)
+    nf = d.fingers * d.multiplier
+    if wf + 1200 > T.LU_TAP_DIST:
+        raise ValueError(f"{d.name}: a finger of {d.w} um puts the far diffusion edge past "
+                         f"{T.um(T.LU_TAP_DIST):g} um from the one body tap (LU.2, LU.3)")
+    sd = _strip_width()
+    end = _end_width()
+    pitch = gl + sd
+    x0 = T.EDGE_KEEPOUT
+    x1 = x0 + 2 * end + nf * gl + (nf - 1) * sd
+    cell_w = x1 + T.EDGE_KEEPOUT
+    yd, yt = 0, wf                                  # diffusion bottom and top
+
+    def R(name, a, b, c, e):
+        return rect(cell, name, a, b, c, e)
+
+    # -- diffusion and gates -------------------------------------------------
+    R("diff", x0, yd, x1, yt)
+    gates = [x0 + end + i * pitch for i in range(nf)]
+    strips = [x0 + end - T.LICON_GATE_S - T.LICON + j * pitch for j in range(nf + 1)]
+    other = {"S": "D", "D": "S"}
+    term = [d.first_terminal if j % 2 == 0 else other[d.first_terminal] for j in range(nf + 1)]
+
+    # source/drain strips: licon column, li, mcon column, met1
+    lic = cut_starts(yd + T.DIFF_ENC_LICON, yt - T.DIFF_ENC_LICON, T.LICON, T.LICON_S)
+    li_lo, li_hi = grow_to_area(lic[0] - T.LI_ENC_LICON_1D, lic[-1] + T.LICON + T.LI_ENC_LICON_1D,
+                                T.LI_W, T.LI_AREA)
+    mc = cut_starts(li_lo, li_hi, T.MCON, T.MCON_S)
+    m1_top = mc[-1] + T.MCON + T.M1_ENC_MCON_1D
+    m1_half = T.VIA1 // 2 + T.M1_ENC_VIA1          # the strip carries a via1 at its bus
+    for sx in strips:
+        for y in lic:
+            R("licon", sx, y, sx + T.LICON, y + T.LICON)
+        R("li", sx, li_lo, sx + T.LI_W, li_hi)
+        for y in mc:
+            R("mcon", sx, y, sx + T.MCON, y + T.MCON)
+
+    # -- gate strap above the diffusion --------------------------------------
+    pc_y = snap_up(max(yt + T.PC_DIFF_S, li_hi + T.LI_S,
+                       m1_top + T.M1_S + T.M1_ENC_MCON) + 10)
+    pc_x = [snap_down(g + (gl - T.LICON) // 2) for g in gates]
+
+    def gate_bar(y, with_met1):
+        px_lo = min(gates[0], pc_x[0] - T.POLY_ENC_LICON_1D)
+        px_hi = max(gates[-1] + gl, pc_x[-1] + T.LICON + T.POLY_ENC_LICON_1D)
+        R("poly", px_lo, y - T.POLY_ENC_LICON, px_hi, y + T.LICON + T.POLY_ENC_LICON)
+        R("npc", pc_x[0] - T.NPC_ENC_PC, y - T.NPC_ENC_PC,
+          pc_x[-1] + T.LICON + T.NPC_ENC_PC, y + T.LICON + T.NPC_ENC_PC)
+        lx_lo, lx_hi = grow_to_area(pc_x[0] - T.LI_ENC_LICON_1D,
+                                    pc_x[-1] + T.LICON + T.LI_ENC_LICON_1D, T.LICON, T.LI_AREA)
+        R("li", lx_lo, y, lx_hi, y + T.LICON)
+        for x in pc_x:
+            R("licon", x, y, x + T.LICON, y + T.LICON)
+        if not with_met1:
+            return None
+        for x in pc_x:
+            R("mcon", x, y, x + T.MCON, y + T.MCON)
+        m_lo, m_hi = grow_to_area(pc_x[0] - T.M1_ENC_MCON_1D,
+                                  pc_x[-1] + T.MCON + T.M1_ENC_MCON_1D,
+                                  T.MCON + 2 * T.M1_ENC_MCON, T.M1_AREA)
+        return R("met1", m_lo, y - T.M1_ENC_MCON, m_hi, y + T.MCON + T.M1_ENC_MCON)
+
+    g_box = gate_bar(pc_y, True)
+    gate_lo = yd - T.POLY_ENDCAP
+    if d.gate_contact == "both":
+        pcb_y = yd - (pc_y - yt) - T.LICON           # the top bar mirrored under the diffusion
+        gate_bar(pcb_y, False)
+        gate_lo = pcb_y - T.POLY_ENC_LICON
+    for g in gates:
+        R("poly", g, gate_lo, g + gl, pc_y + T.LICON + T.POLY_ENC_LICON)
+
+    # -- met2 buses under the diffusion; met1 strips run down to their via ---
+    bus_h = T.VIA1 + 2 * T.M2_ENC_VIA1
+    bus_c = {term[0]: yd - 200}
+    bus_c[other[term[0]]] = bus_c[term[0]] - bus_h - T.M2_S
+    bus_box = {}
+    for t in ("S", "D"):
+        xs = [sx + T.LICON // 2 for sx, tt in zip(strips, term) if tt == t]
+        yc = bus_c[t]
+        for xc in xs:
+            R("met1", xc - m1_half, yc - T.VIA1 // 2 - T.M1_ENC_VIA1_1D, xc + m1_half, m1_top)
+            R("via1", xc - T.VIA1 // 2, yc - T.VIA1 // 2, xc + T.VIA1 // 2, yc + T.VIA1 // 2)
+        half = T.VIA1 // 2 + T.M2_ENC_VIA1_1D
+        bus_box[t] = R("met2", xs[0] - half, yc - bus_h // 2, xs[-1] + half, yc + bus_h // 2)
+    m1_low = min(bus_c.values()) - T.VIA1 // 2 - T.M1_ENC_VIA1_1D
+
+    # -- body tap --------------------------------------------------------------
+    b_m1_top = m1_low - T.M1_S - 10
+    cut_y = b_m1_top - T.M1_ENC_MCON - T.MCON
+    tap_lo, tap_hi = cut_y - T.TAP_ENC_LICON_SIDE, cut_y + T.LICON + T.TAP_ENC_LICON_SIDE
+    R("tap", x0, tap_lo, x1, tap_hi)
+    tx = cut_row(cell, "licon", x0 + T.TAP_ENC_LICON, x1 - T.TAP_ENC_LICON, cut_y, T.LICON, T.LICON_S)
+    tl_lo, tl_hi = grow_to_area(tx[0] - T.LI_ENC_LICON_1D, tx[-1] + T.LICON + T.LI_ENC_LICON_1D,
+                                T.LICON, T.LI_AREA)
+    R("li", tl_lo, cut_y, tl_hi, cut_y + T.LICON)
+    tm = cut_row(cell, "mcon", tl_lo, tl_hi, cut_y, T.MCON, T.MCON_S)
+    bm_lo, bm_hi = grow_to_area(tm[0] - T.M1_ENC_MCON_1D, tm[-1] + T.MCON + T.M1_ENC_MCON_1D,
+                                b_m1_top - (cut_y - T.M1_ENC_MCON), T.M1_AREA)
+    b_box = R("met1", bm_lo, cut_y - T.M1_ENC_MCON, bm_hi, b_m1_top)
+
+    # -- implants, threshold markers, wells -----------------------------------
+    dev_imp, tap_imp = ("nsdm", "psdm") if k.polarity == "n" else ("psdm", "nsdm")
+    R(dev_imp, 0, yd - T.SDM_ENC_DIFF, cell_w, yt + T.SDM_ENC_DIFF)
+    R(tap_imp, 0, tap_lo - T.SDM_ENC_DIFF, cell_w, tap_hi + T.SDM_ENC_DIFF)
+    R("lvtn", 0, yd - T.LVTN_ENC_GATE, cell_w, yt + T.LVTN_ENC_GATE)
+    if k.native:
+        R("lvid", 0, yd - T.LVTN_ENC_GATE, cell_w, yt + T.LVTN_ENC_GATE)
+    if k.polarity == "p":
+        R("nwell", 0, tap_lo - T.NWELL_ENC_NTAP, cell_w, yt + T.NWELL_ENC_PDIFF)
+
+    bbox = cell.bbox()
+    y_lo, y_hi = bbox.bottom, bbox.top
+    if k.thick_oxide:
+        y_lo, y_hi = y_lo - T.HVI_ENC_DIFF, y_hi + T.HVI_ENC_DIFF
+        R("hvi", 0, y_lo, cell_w, y_hi)
+    boundary = R("boundary", 0, y_lo, cell_w, y_hi)
+
+    boxes = {"D": bus_box["D"], "G": g_box, "S": bus_box["S"], "B": b_box}
+    # move the boundary's lower left to the origin; mirror for a gate strap below
+    if d.gate_contact == "bottom":
+        t = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, y_hi))
+    else:
+        t = kdb.Trans(kdb.Vector(0, -y_lo))
+    cell.transform(t)
+    return {"boundary": t * boundary, **{n: t * b for n, b in boxes.items()}}
+
+
+PIN_LAYER = {"D": "met2", "G": "met1", "S": "met2", "B": "met1"}
+
+
+def mos(d: Description) -> Cell:
+    """One device, alone: ports D G S B."""
+    layout = kdb.Layout()
+    layout.dbu = T.DBU_UM
+    top = layout.create_cell(d.name)
+    geo = draw_mos(top, d)
+    pins = [pin(top, n, PIN_LAYER[n], geo[n]) for n in ("D", "G", "S", "B")]
+    net = spice.subckt(d.name, ["D", "G", "S", "B"],
+                       [spice.mos_line("M1", d, "D", "G", "S", "B")],
+                       comment=f"{d.name}: written from its description by dhalayoutkit")
+    return Cell(d.name, layout, top, net, pins)
+
+
+def mos_abutted(d: Description) -> Cell:
+    """Two copies of the device, boundary to boundary: ports DA GA SA DB GB SB B.
+
+    The body is one net: the substrate joins the p-taps, the merged n-well the
+    n-taps, and a met1 link joins the two tap straps across the boundary.
+    """
+    name = d.name + "_abut"
+    layout = kdb.Layout()
+    layout.dbu = T.DBU_UM
+    top = layout.create_cell(name)
+    unit = layout.create_cell(d.name)
+    geo = draw_mos(unit, d)
+    step = geo["boundary"].width()
+    top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(0, 0)))
+    top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(step, 0)))
+    top.flatten(True)
+    shift = kdb.Trans(step, 0)
+    b_a, b_b = geo["B"], shift * geo["B"]
+    link = rect(top, "met1", b_a.left, b_a.bottom, b_b.right, b_a.top)
+    pins = []
+    for suffix, t in (("A", kdb.Trans()), ("B", shift)):
+        for n in ("D", "G", "S"):
+            pins.append(pin(top, n + suffix, PIN_LAYER[n], t * geo[n]))
+    pins.append(pin(top, "B", "met1", link))
+    ports = [p.name for p in pins]
+    net = spice.subckt(name, ports,
+                       [spice.mos_line("MA", d, "DA", "GA", "SA", "B"),
+                        spice.mos_line("MB", d, "DB", "GB", "SB", "B")],
+                       comment=f"{name}: two {d.name} abutted, written from the description by dhalayoutkit")
+    return Cell(name, layout, top, net, pins)

@@ -1,0 +1,84 @@
+"""Straps, contact rows, vias and pins, in integer nm on the 5 nm grid."""
+
+import klayout.db as kdb
+
+from . import tech
+from .cell import Pin
+
+
+def snap_down(v: int) -> int:
+    return (v // tech.GRID) * tech.GRID
+
+
+def snap_up(v: int) -> int:
+    return -((-v) // tech.GRID) * tech.GRID
+
+
+def rect(cell: kdb.Cell, name: str, x1: int, y1: int, x2: int, y2: int) -> kdb.Box:
+    """A rectangle on a named layer. Every corner must sit on the grid."""
+    for v in (x1, y1, x2, y2):
+        if v % tech.GRID:
+            raise ValueError(f"{name} corner {v} nm is off the {tech.GRID} nm grid")
+    if x2 <= x1 or y2 <= y1:
+        raise ValueError(f"{name} rectangle ({x1}, {y1}, {x2}, {y2}) is empty")
+    layout = cell.layout()
+    box = kdb.Box(x1, y1, x2, y2)
+    cell.shapes(layout.layer(*tech.layer(name))).insert(box)
+    return box
+
+
+def cut_count(span: int, size: int, space: int) -> int:
+    """How many cuts of `size` at `space` fit in `span` (at least 0)."""
+    return max(0, (span + space) // (size + space))
+
+
+def cut_starts(lo: int, hi: int, size: int, space: int, n: int = 0) -> list:
+    """Lower edges of n cuts (as many as fit when n is 0) centred in [lo, hi]."""
+    fit = cut_count(hi - lo, size, space)
+    n = fit if n == 0 else min(n, fit)
+    if n == 0:
+        return []
+    total = n * size + (n - 1) * space
+    start = lo + snap_down((hi - lo - total) // 2)
+    return [start + i * (size + space) for i in range(n)]
+
+
+def cut_row(cell: kdb.Cell, name: str, x_lo: int, x_hi: int, y_lo: int,
+            size: int, space: int) -> list:
+    """A row of square cuts centred in [x_lo, x_hi], lower edges at y_lo."""
+    xs = cut_starts(x_lo, x_hi, size, space)
+    if not xs:
+        raise ValueError(f"no {name} cut fits in {x_hi - x_lo} nm")
+    for x in xs:
+        rect(cell, name, x, y_lo, x + size, y_lo + size)
+    return xs
+
+
+def cut_column(cell: kdb.Cell, name: str, x_lo: int, y_lo: int, y_hi: int,
+               size: int, space: int) -> list:
+    """A column of square cuts centred in [y_lo, y_hi], left edges at x_lo."""
+    ys = cut_starts(y_lo, y_hi, size, space)
+    if not ys:
+        raise ValueError(f"no {name} cut fits in {y_hi - y_lo} nm")
+    for y in ys:
+        rect(cell, name, x_lo, y, x_lo + size, y + size)
+    return ys
+
+
+def grow_to_area(lo: int, hi: int, other: int, area: int) -> tuple:
+    """Widen [lo, hi] about its centre until (hi - lo) x other reaches area (nm2)."""
+    need = snap_up(-(-area // other) + 1)   # strictly over the floor
+    extra = need - (hi - lo)
+    if extra <= 0:
+        return lo, hi
+    left = snap_down(extra // 2)
+    return lo - left, hi + (extra - left)
+
+
+def pin(cell: kdb.Cell, name: str, metal: str, box: kdb.Box) -> Pin:
+    """A port: a pin shape over the metal and its text, both on the pin purpose."""
+    layout = cell.layout()
+    pin_layer = layout.layer(*tech.layer(metal + ".pin"))
+    cell.shapes(pin_layer).insert(box)
+    cell.shapes(pin_layer).insert(kdb.Text(name, kdb.Trans(box.center())))
+    return Pin(name, metal, box)
