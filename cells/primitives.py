@@ -28,6 +28,15 @@ MOS_SIZES = [
 ]
 
 
+# the drawing options, each once, on a small device: alone only
+MOS_OPTIONS = [
+    Description("nfet_01v8_lvt", 0.42, 0.15, 3, gate_contact="both"),
+    Description("pfet_01v8_lvt", 1, 0.35, 2, gate_contact="bottom"),
+    Description("nfet_03v3_nvt", 0.42, 0.5, 2, gate_contact="both", first_terminal="D"),
+    Description("nfet_01v8_lvt", 0.5, 0.15, 2, multiplier=2),
+]
+
+
 def descriptions() -> list:
     return [Description(dev, w, l, f) for dev, w, l, f in MOS_SIZES]
 
@@ -37,6 +46,7 @@ def cells() -> list:
     for d in descriptions():
         out.append(mos(d))
         out.append(mos_abutted(d))
+    out.extend(mos(d) for d in MOS_OPTIONS)
     return out
 
 

@@ -54,17 +54,6 @@ def cut_row(cell: kdb.Cell, name: str, x_lo: int, x_hi: int, y_lo: int,
     return xs
 
 
-def cut_column(cell: kdb.Cell, name: str, x_lo: int, y_lo: int, y_hi: int,
-               size: int, space: int) -> list:
-    """A column of square cuts centred in [y_lo, y_hi], left edges at x_lo."""
-    ys = cut_starts(y_lo, y_hi, size, space)
-    if not ys:
-        raise ValueError(f"no {name} cut fits in {y_hi - y_lo} nm")
-    for y in ys:
-        rect(cell, name, x_lo, y, x_lo + size, y + size)
-    return ys
-
-
 def grow_to_area(lo: int, hi: int, other: int, area: int) -> tuple:
     """Widen [lo, hi] about its centre until (hi - lo) x other reaches area (nm2)."""
     need = snap_up(-(-area // other) + 1)   # strictly over the floor

@@ -120,10 +120,13 @@ HVI_W = 600             # hvi.1
 HVI_S = 700             # hvi.2a
 LU_TAP_DIST = 15000     # LU.2, LU.3: diffusion to a tap of its well
 
-# a cell's conductors keep this far from its left and right boundary, so two
-# cells abutted boundary to boundary keep diff.3, m1.2, m2.2 and poly.2
-# (half of the widest of those spacings, MV diffusion's 300, with room)
+# a device's diffusion keeps this far from its left and right boundary; the
+# met2 buses' via enclosure reaches 15 nm nearer. Two cells abutted boundary
+# to boundary then keep difftap.15a (0.3 um) and m2.2 with room.
 EDGE_KEEPOUT = 300
+# what the test of every reference cell holds each conductor to: half of the
+# widest spacing between two abutted cells' conductors (difftap.15a)
+ABUT_HALF_SPACE = MV_DIFF_S // 2
 
 
 @dataclass(frozen=True)

@@ -144,3 +144,19 @@ def test_signoff_lists_every_reference_cell():
     conf = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert conf["library"]["cells"] == [c.name for c in cells()]
     assert len(conf["library"]["cells"]) >= 18
+
+
+CONDUCTORS = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2")
+
+
+def test_every_reference_cell_abuts_cleanly_by_construction():
+    """Each conductor stays half of difftap.15a inside the left and right boundary."""
+    from cells.primitives import cells
+    for cell in cells():
+        edge = _layer_region(cell, "boundary").bbox()
+        for name in CONDUCTORS:
+            box = _layer_region(cell, name).bbox()
+            if box.empty():
+                continue
+            assert box.left - edge.left >= tech.ABUT_HALF_SPACE, (cell.name, name)
+            assert edge.right - box.right >= tech.ABUT_HALF_SPACE, (cell.name, name)

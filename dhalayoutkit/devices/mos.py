@@ -20,7 +20,7 @@ import klayout.db as kdb
 from .. import tech
 from .. import netlist as spice
 from ..cell import Cell, Description
-from ..route import cut_column, cut_row, cut_starts, grow_to_area, pin, rect, snap_down, snap_up
+from ..route import cut_row, cut_starts, grow_to_area, pin, rect, snap_down, snap_up
 
 T = tech
 

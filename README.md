@@ -41,4 +41,5 @@ The MOS cell, gate strap on top: poly gate bar with a licon per finger, li and
 met1 bar (pin G); source/drain strips of licon, li, mcon and met1; two met2
 buses under the diffusion (pins S and D); a body tap strap (pin B). Implants,
 LVTN, HVI and the n-well reach the left and right boundary, so a cell abutted
-to itself merges them; conductors keep 0.35 um from those sides.
+to itself merges them; every conductor stays at least 0.28 um inside those
+sides.
