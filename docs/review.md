@@ -15,5 +15,5 @@ marked open has nothing here yet.
 | R6 | the noise filter (14) lacks the X-source term | the study's noise table at 125 C; spec noise_100k | open: part 3 |
 | R7 | the loop probe may have nothing to measure; the compensation fault may have nothing to catch | the loop bench's tests on a two-pole loop; fault comp_cap_removed | open: part 3 |
 | R8 | the startup bench cannot see a block that never starts | fault startup_removed; spec startup_time | open: part 3 |
-| R9 | a wildcard pending row hides a row met once and missed later | the lock check of every `signoff run` in `.ci/run`: the project's `signoff/pending` may only drop or narrow the locked rows, which name each check and row of bridge_pga; it passed in the run of `signoff run signoff/primitives.toml` of issue 2 | covered for the pending list; the narrowing at each review is a review step |
+| R9 | a wildcard pending row hides a row met once and missed later | the lock check of every `signoff run` in `.ci/run`: the project's `signoff/pending` may only drop or narrow the locked rows, which name each check and row of bridge_pga; it passed (3 of 3) in `signoff run signoff/primitives.toml` run in the project's checkout beside the shared lock; in a clone without the lock beside it, signoff marks the check not applicable | covered for the pending list; the narrowing at each review is a review step |
 | R10 | CI budgeted on 8 cores | `.ci/run` prints each stage's wall time; issue 2's closing note gives `make` and `signoff run` times under `taskset -c 0,1`; the whole of CI under `taskset -c 0,1` once the block's benches exist | stage times: done; the block's budget: open, part 3 |
