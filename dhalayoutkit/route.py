@@ -32,10 +32,9 @@ def cut_count(span: int, size: int, space: int) -> int:
     return max(0, (span + space) // (size + space))
 
 
-def cut_starts(lo: int, hi: int, size: int, space: int, n: int = 0) -> list:
-    """Lower edges of n cuts (as many as fit when n is 0) centred in [lo, hi]."""
-    fit = cut_count(hi - lo, size, space)
-    n = fit if n == 0 else min(n, fit)
+def cut_starts(lo: int, hi: int, size: int, space: int) -> list:
+    """Lower edges of as many cuts as fit, centred in [lo, hi]."""
+    n = cut_count(hi - lo, size, space)
     if n == 0:
         return []
     total = n * size + (n - 1) * space
