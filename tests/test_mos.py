@@ -149,14 +149,13 @@ def test_signoff_lists_every_reference_cell():
 CONDUCTORS = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2")
 
 
-def test_every_reference_cell_abuts_cleanly_by_construction():
+def test_every_reference_cell_keeps_its_conductors_off_the_abutting_sides():
     """Each conductor stays half of difftap.15a inside the left and right boundary."""
     from cells.primitives import cells
     for cell in cells():
         edge = _layer_region(cell, "boundary").bbox()
         for name in CONDUCTORS:
             box = _layer_region(cell, name).bbox()
-            if box.empty():
-                continue
+            assert not box.empty(), (cell.name, name, "layer not drawn")
             assert box.left - edge.left >= tech.ABUT_HALF_SPACE, (cell.name, name)
             assert edge.right - box.right >= tech.ABUT_HALF_SPACE, (cell.name, name)

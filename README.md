@@ -42,4 +42,5 @@ met1 bar (pin G); source/drain strips of licon, li, mcon and met1; two met2
 buses under the diffusion (pins S and D); a body tap strap (pin B). Implants,
 LVTN, HVI and the n-well reach the left and right boundary, so a cell abutted
 to itself merges them; every conductor stays at least 0.28 um inside those
-sides.
+sides (0.285 um at the nearest, over the 22 reference cells, measured from
+the GDS of `make gds`; the test holds each to 0.15 um).
