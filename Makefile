@@ -9,9 +9,9 @@ STAMP  := $(VENV)/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gds netlists signoff test clean
+.PHONY: all setup gds netlists lef pex signoff test clean
 
-all: gds netlists
+all: gds netlists lef pex
 
 # A venv over the system's site-packages (klayout is there); pip adds what
 # pyproject.toml names and the machine lacks.
@@ -30,6 +30,13 @@ gds: $(STAMP)
 
 netlists: $(STAMP)
 	$(PY) -m cells.primitives spice build/spice
+
+lef: $(STAMP)
+	$(PY) -m cells.primitives lef build/lef
+
+# Magic's RC netlists of every cell, as signoff's benches simulate them
+pex: gds netlists
+	signoff extract signoff/primitives.toml
 
 signoff: all
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done

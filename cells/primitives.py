@@ -1,18 +1,11 @@
-"""The library's reference cells: each primitive at three sizes, alone and abutted.
-
-Sizes: the smallest legal, a middle one, and the largest the block is likely to
-use (architecture section 3). Run as a script to write the views:
-
-    python3 -m cells.primitives gds build/gds
-    python3 -m cells.primitives spice build/spice
-    python3 -m cells.primitives list
-"""
-
 import argparse
 import sys
 
 from dhalayoutkit import Description
+from dhalayoutkit.devices.mim import mim, mim_abutted
 from dhalayoutkit.devices.mos import mos, mos_abutted
+from dhalayoutkit.devices.res import res, res_abutted
+from dhalayoutkit.views.lef import write_lef
 
 MOS_SIZES = [
     # device, w per finger (um), l (um), fingers
@@ -27,6 +20,23 @@ MOS_SIZES = [
     ("nfet_03v3_nvt", 5, 0.9, 8),          # the M4 cascode, at the longest L
 ]
 
+PASSIVE_SIZES = [
+    # device, w (um), l (um)
+    ("res_xhigh_po", 0.35, 0.51),          # smallest legal
+    ("res_xhigh_po", 1.41, 8),             # middle
+    ("res_xhigh_po", 2.85, 20),            # largest likely in the gain arrays, about 14 kOhm
+    ("cap_mim_m3_1", 1, 1),                # smallest legal (capm.1)
+    ("cap_mim_m3_1", 10, 5),               # middle, not square
+    ("cap_mim_m3_1", 20, 20),              # largest likely in the block, about 0.8 pF
+]
+
+# the kit's two other resistor widths, once each: alone only
+RES_WIDTHS = [
+    Description("res_xhigh_po", 0.69, 2),
+    Description("res_xhigh_po", 5.73, 4),
+]
+
+DRAW = {"mos": (mos, mos_abutted), "res": (res, res_abutted), "mim": (mim, mim_abutted)}
 
 # the drawing options, each once, on a small device: alone only
 MOS_OPTIONS = [
@@ -38,21 +48,24 @@ MOS_OPTIONS = [
 
 
 def descriptions() -> list:
-    return [Description(dev, w, l, f) for dev, w, l, f in MOS_SIZES]
+    return ([Description(dev, w, l, f) for dev, w, l, f in MOS_SIZES]
+            + [Description(dev, w, l) for dev, w, l in PASSIVE_SIZES])
 
 
 def cells() -> list:
     out = []
     for d in descriptions():
-        out.append(mos(d))
-        out.append(mos_abutted(d))
+        alone, abutted = DRAW[d.family]
+        out.append(alone(d))
+        out.append(abutted(d))
     out.extend(mos(d) for d in MOS_OPTIONS)
+    out.extend(res(d) for d in RES_WIDTHS)
     return out
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("view", choices=["gds", "spice", "list"])
+    ap = argparse.ArgumentParser(description="write the views of the reference cells")
+    ap.add_argument("view", choices=["gds", "spice", "lef", "list"])
     ap.add_argument("folder", nargs="?", default="build")
     a = ap.parse_args(argv)
     for c in cells():
@@ -60,6 +73,8 @@ def main(argv=None) -> int:
             c.write_gds(f"{a.folder}/{c.name}.gds")
         elif a.view == "spice":
             c.write_spice(f"{a.folder}/{c.name}.spice")
+        elif a.view == "lef":
+            write_lef(c, f"{a.folder}/{c.name}.lef")
         else:
             print(c.name)
     return 0

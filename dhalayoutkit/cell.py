@@ -1,12 +1,3 @@
-"""The cell description and the Cell it builds.
-
-A description says what a cell is (device, W, L, fingers, placement pattern,
-ring type); a generator turns it into a Cell holding the layout, the netlist
-subcircuit and the pins. The netlist is written from the description; the
-layout is drawn by the drawing code alone, so a fault in the drawing path
-shows in LVS and not in both views at once.
-"""
-
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,8 +27,19 @@ class Description:
 
     def __post_init__(self):
         tech.check_kit(self.kit)
-        if self.device not in tech.MOS:
-            raise ValueError(f"unknown device {self.device!r}: known are {', '.join(sorted(tech.MOS))}")
+        if self.device in tech.MOS:
+            self._check_mos()
+        elif self.device in tech.PASSIVES:
+            self._check_passive()
+        else:
+            known = sorted(tech.MOS) + sorted(tech.PASSIVES)
+            raise ValueError(f"unknown device {self.device!r}: known are {', '.join(known)}")
+        if self.gate_contact not in ("top", "bottom", "both"):
+            raise ValueError(f"gate_contact must be top, bottom or both, not {self.gate_contact!r}")
+        if self.first_terminal not in ("S", "D"):
+            raise ValueError(f"first_terminal must be S or D, not {self.first_terminal!r}")
+
+    def _check_mos(self):
         kind = tech.MOS[self.device]
         w_nm, l_nm = tech.to_nm(self.w), tech.to_nm(self.l)
         if w_nm < kind.w_min:
@@ -52,18 +54,42 @@ class Description:
             raise ValueError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
         if int(self.multiplier) != self.multiplier or self.multiplier < 1:
             raise ValueError(f"multiplier must be a whole number of at least 1, not {self.multiplier!r}")
-        if self.gate_contact not in ("top", "bottom", "both"):
-            raise ValueError(f"gate_contact must be top, bottom or both, not {self.gate_contact!r}")
-        if self.first_terminal not in ("S", "D"):
-            raise ValueError(f"first_terminal must be S or D, not {self.first_terminal!r}")
+
+    def _check_passive(self):
+        w_nm, l_nm = tech.to_nm(self.w), tech.to_nm(self.l)
+        if self.kind.family == "res":
+            if w_nm not in tech.RES_WIDTHS:
+                widths = ", ".join(f"{tech.um(v):g}" for v in tech.RES_WIDTHS)
+                raise ValueError(f"{self.device}: W {self.w} um is not one of the kit's widths ({widths} um)")
+            if l_nm < tech.RES_L_MIN:
+                raise ValueError(f"{self.device}: L {self.l} um is under {tech.um(tech.RES_L_MIN):g} um")
+            if l_nm > tech.RES_L_MAX:
+                raise ValueError(f"{self.device}: L {self.l} um is over {tech.um(tech.RES_L_MAX):g} um")
+        else:
+            for side, v_nm, v in (("W", w_nm, self.w), ("L", l_nm, self.l)):
+                if v_nm < tech.CAPM_MIN:
+                    raise ValueError(f"{self.device}: {side} {v} um is under {tech.um(tech.CAPM_MIN):g} um")
+                if v_nm > tech.CAPM_MAX:
+                    raise ValueError(f"{self.device}: {side} {v} um is over {tech.um(tech.CAPM_MAX):g} um")
+        # the MOS drawing options mean nothing to a passive: refuse them rather than ignore them
+        if (self.fingers, self.multiplier, self.gate_contact, self.first_terminal) != (1, 1, "top", "S"):
+            raise ValueError(f"{self.device}: fingers, multiplier, gate_contact and first_terminal "
+                             "are MOS options")
 
     @property
-    def kind(self) -> tech.MosKind:
-        return tech.MOS[self.device]
+    def kind(self):
+        return tech.MOS.get(self.device) or tech.PASSIVES[self.device]
+
+    @property
+    def family(self) -> str:
+        return "mos" if self.device in tech.MOS else self.kind.family
 
     @property
     def name(self) -> str:
-        name = f"{self.device}_w{size_tag(self.w)}_l{size_tag(self.l)}_f{self.fingers}"
+        name = f"{self.device}_w{size_tag(self.w)}_l{size_tag(self.l)}"
+        if self.family != "mos":
+            return name
+        name += f"_f{self.fingers}"
         if self.multiplier != 1:
             name += f"_m{self.multiplier}"
         if self.gate_contact != "top":
@@ -111,3 +137,24 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(self.netlist)
         return path
+
+
+def new_cell(name: str):
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU_UM
+    return layout, layout.create_cell(name)
+
+
+def abut_twice(name: str, d: Description, draw):
+    """Two copies of the unit that `draw` makes of `d`, boundary to boundary, flattened.
+
+    Returns the layout, the top cell, the unit's geometry and the shift of the second copy.
+    """
+    layout, top = new_cell(name)
+    unit = layout.create_cell(d.name)
+    geo = draw(unit, d)
+    shift = kdb.Trans(geo["boundary"].width(), 0)
+    top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans()))
+    top.insert(kdb.CellInstArray(unit.cell_index(), shift))
+    top.flatten(True)
+    return layout, top, geo, shift

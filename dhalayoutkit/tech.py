@@ -1,17 +1,15 @@
-"""SKY130 layers, rules and device table: the one place they live.
-
-Lengths are integer nanometres (the GDS database unit is 1 nm; the
-manufacturing grid is 5 nm). Each rule names the rule of the kit's decks it
-serves: the KLayout deck `sky130A_mr.drc` and the DRC section of Magic's
-technology file, whose names follow the SkyWater periphery rules. Where a
-value is the larger of the two decks', the comment says so.
-
-Device recognition follows the `cifinput` section of Magic's technology file
-(style sky130), because signoff's LVS extracts with Magic:
-  nfet_01v8_lvt  DIFF and POLY, NSDM, LVTN, no HVI          -> nfetlvt
-  pfet_01v8_lvt  DIFF and POLY, PSDM, LVTN, in NWELL        -> pfetlvt
-  nfet_03v3_nvt  DIFF and POLY, NSDM, LVTN, HVI and LVID    -> nnfet
-"""
+# Lengths are integer nm: the GDS unit is 1 nm and the manufacturing grid 5 nm.
+# Each rule carries the name it has in the kit's KLayout deck sky130A_mr.drc
+# or in the DRC section of Magic's technology file; where the two differ, the
+# larger value is used and the comment says so.
+#
+# Devices are drawn as the sky130 cifinput style of Magic's technology file
+# recognises them, because signoff's LVS extracts with Magic:
+#   nfet_01v8_lvt  DIFF and POLY, NSDM, LVTN, no HVI          -> nfetlvt
+#   pfet_01v8_lvt  DIFF and POLY, PSDM, LVTN, in NWELL        -> pfetlvt
+#   nfet_03v3_nvt  DIFF and POLY, NSDM, LVTN, HVI and LVID    -> nnfet
+#   res_xhigh_po   POLY, POLYRES, URPM, NPC (no RPM)          -> uhrpoly (xres)
+#   cap_mim_m3_1   MET3 and CAPM, VIA3 on CAPM to MET4        -> mimcap
 
 from dataclasses import dataclass
 
@@ -19,7 +17,7 @@ KIT = "sky130"
 DBU_UM = 0.001          # GDS database unit, um
 GRID = 5                # manufacturing grid, nm (x.1b off-grid checks)
 
-# ---- GDS layers: (layer, datatype) -------------------------------------
+# GDS LAYERS (layer, datatype)
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -52,10 +50,12 @@ LAYERS = {
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
     "capm": (89, 44),
+    "polyres": (66, 13),    # poly.res: the resistor body between the end contacts
+    "urpm": (79, 20),       # the 2 kOhm/sq implant of res_xhigh_po
     "boundary": (235, 4),   # prBoundary: the cell's abutment box
 }
 
-# ---- rules, nm -----------------------------------------------------------
+# RULES, NM
 # diffusion and tap
 DIFF_W = 150            # difftap.1
 DIFF_S = 270            # difftap.3
@@ -120,6 +120,39 @@ HVI_W = 600             # hvi.1
 HVI_S = 700             # hvi.2a
 LU_TAP_DIST = 15000     # LU.2, LU.3: diffusion to a tap of its well
 
+# precision poly resistor, res_xhigh_po
+RES_WIDTHS = (350, 690, 1410, 2850, 5730)   # the only widths the kit models
+RES_L_MIN = 510         # Magic applies P+ poly.1a (0.35 um) to the body less 80 nm of xpc at each end
+RES_L_MAX = 100000      # one segment; a longer resistor is a series array
+XPC_W = 190             # licon.1b, the resistor's slot contact
+XPC_L = 2000            # licon.1c
+XPC_S = 520             # licon.2b asks 350; Magic draws 520 for the contact count
+POLY_ENC_XPC = 80       # licon.8a
+RES_HEAD = POLY_ENC_XPC + XPC_L   # poly end to body; Magic's xpc then reaches 2160 (its licon.1c + li.5)
+URPM_ENC_POLY = 200     # as Magic's cifoutput grows URPM
+URPM_W = 1270           # urpm.1a
+NPC_ENC_RES = 95        # as Magic's cifoutput grows NPC round the resistor
+PSDM_ENC_RES = 110
+RES_DIFF_S = 480        # poly.9, resistor to diffusion or tap
+RES_S = 210             # poly.2 as Magic applies it between precision resistors
+LI_ENC_MCON = 0         # ct.4
+# MIM capacitor, cap_mim_m3_1
+CAPM_MIN = 1000         # capm.1
+CAPM_MAX = 30000        # the kit's PCell ceiling; a larger capacitor is an array
+M3_ENC_CAPM = 140       # capm.3
+CAPM_ENC_VIA3 = 140     # capm.4
+VIA3 = 200              # via3.1
+VIA3_S = 200            # via3.2
+M4_ENC_VIA3 = 65        # m4.3
+M3_W = 300              # m3.1
+M4_W = 300              # m4.1
+M3_AREA = 240000        # m3.6, nm2
+CAPM_PLATE_S = 1200     # capm.2b, between two bottom plates
+M3_CAPM_S = 1340        # Magic's metal3 to an unrelated MIM (capm.11 there; 0.5 um in the KLayout deck)
+# the MIM's bottom plate keeps this far from every side, so two cells abutted
+# keep capm.2b and Magic's metal3-to-MIM spacing
+MIM_EDGE_KEEPOUT = max(CAPM_PLATE_S, M3_CAPM_S - M3_ENC_CAPM) // 2 + 50
+
 # a device's diffusion keeps this far from its left and right boundary; the
 # met2 buses' via enclosure reaches 15 nm nearer. Two cells abutted boundary
 # to boundary then keep difftap.15a (0.3 um) and m2.2 with room.
@@ -154,6 +187,22 @@ MOS = {
     "nfet_03v3_nvt": MosKind("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n",
                              500, 900, 420, 101000, True, True),
 }
+
+
+@dataclass(frozen=True)
+class PassiveKind:
+    name: str
+    model: str
+    family: str             # "res" or "mim"
+
+
+PASSIVES = {
+    "res_xhigh_po": PassiveKind("res_xhigh_po", "sky130_fd_pr__res_xhigh_po", "res"),
+    "cap_mim_m3_1": PassiveKind("cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", "mim"),
+}
+
+# LEF names of the routing layers
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 
 
 def check_kit(kit: str) -> None:

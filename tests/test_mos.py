@@ -146,16 +146,32 @@ def test_signoff_lists_every_reference_cell():
     assert len(conf["library"]["cells"]) >= 18
 
 
-CONDUCTORS = ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2")
+# conductors of each family, and how far each stays inside the left and right
+# boundary: half of the widest spacing between two abutted cells' conductors
+KEEP_OFF_SIDES = {
+    "mos": (("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2"), tech.ABUT_HALF_SPACE),
+    "res": (("tap", "poly", "licon", "li", "mcon", "met1"), tech.RES_DIFF_S // 2),
+    "mim": (("met3", "capm", "via3", "met4"), tech.CAPM_PLATE_S // 2),
+}
+
+
+def _family(cell_name):
+    for device in tech.MOS:
+        if cell_name.startswith(device):
+            return "mos"
+    for device, kind in tech.PASSIVES.items():
+        if cell_name.startswith(device):
+            return kind.family
+    raise AssertionError(f"{cell_name} names no known device")
 
 
 def test_every_reference_cell_keeps_its_conductors_off_the_abutting_sides():
-    """Each conductor stays half of difftap.15a inside the left and right boundary."""
     from cells.primitives import cells
     for cell in cells():
+        layers, half_space = KEEP_OFF_SIDES[_family(cell.name)]
         edge = _layer_region(cell, "boundary").bbox()
-        for name in CONDUCTORS:
+        for name in layers:
             box = _layer_region(cell, name).bbox()
             assert not box.empty(), (cell.name, name, "layer not drawn")
-            assert box.left - edge.left >= tech.ABUT_HALF_SPACE, (cell.name, name)
-            assert edge.right - box.right >= tech.ABUT_HALF_SPACE, (cell.name, name)
+            assert box.left - edge.left >= half_space, (cell.name, name)
+            assert edge.right - box.right >= half_space, (cell.name, name)

@@ -1,25 +1,8 @@
-"""MOS device primitives: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt.
-
-One row of fingers, gates vertical. Seen with the gate strap on top:
-
-    poly gate bar, licon per finger, li bar, mcon, met1 bar     G
-    diffusion: source/drain strips (licon, li, mcon, met1)
-    met2 bus of the strips nearest the diffusion                S (or D)
-    met2 bus of the other strips                                D (or S)
-    body tap: tap, licon, li, mcon, met1                        B
-
-`gate_contact="bottom"` draws the same cell mirrored top to bottom; "both"
-adds a poly and li bar under the diffusion too (no met1 there: the strips'
-met1 passes over it). Implants, LVTN, HVI and the n-well run to the left and
-right boundary, so a cell abutted to itself merges them; every conductor keeps
-tech.EDGE_KEEPOUT from those sides.
-"""
-
 import klayout.db as kdb
 
 from .. import tech
 from .. import netlist as spice
-from ..cell import Cell, Description
+from ..cell import Cell, Description, abut_twice, new_cell
 from ..route import cut_row, cut_starts, grow_to_area, pin, rect, snap_down, snap_up
 
 T = tech
@@ -36,6 +19,11 @@ def _end_width() -> int:
 def draw_mos(cell: kdb.Cell, d: Description) -> dict:
     """Draw the device of `d` into `cell`, boundary's lower left at (0, 0).
 
+    With the gate strap on top, from the top down: the poly gate bar with a licon
+    a finger and its li and met1 bar (G); the diffusion with its source/drain
+    strips; the met2 buses of the strips (S and D); the body tap strap (B).
+    "bottom" draws the same cell mirrored; "both" adds a poly and li bar under
+    the diffusion, without met1, because the strips' met1 passes over it.
     Returns the boundary and the box of each terminal's strap, keyed D, G, S, B.
     """
     k = d.kind
@@ -56,7 +44,7 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
     def R(name, a, b, c, e):
         return rect(cell, name, a, b, c, e)
 
-    # -- diffusion and gates -------------------------------------------------
+    # DIFFUSION AND GATES
     R("diff", x0, yd, x1, yt)
     gates = [x0 + end + i * pitch for i in range(nf)]
     strips = [x0 + end - T.LICON_GATE_S - T.LICON + j * pitch for j in range(nf + 1)]
@@ -77,7 +65,7 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
         for y in mc:
             R("mcon", sx, y, sx + T.MCON, y + T.MCON)
 
-    # -- gate strap above the diffusion --------------------------------------
+    # GATE STRAP
     pc_y = snap_up(max(yt + T.PC_DIFF_S, li_hi + T.LI_S,
                        m1_top + T.M1_S + T.M1_ENC_MCON) + 10)
     pc_x = [snap_down(g + (gl - T.LICON) // 2) for g in gates]
@@ -111,7 +99,8 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
     for g in gates:
         R("poly", g, gate_lo, g + gl, pc_y + T.LICON + T.POLY_ENC_LICON)
 
-    # -- met2 buses under the diffusion; met1 strips run down to their via ---
+    # SOURCE AND DRAIN BUSES
+    # met2 under the diffusion; each strip's met1 runs down to its via
     bus_h = T.VIA1 + 2 * T.M2_ENC_VIA1
     bus_c = {term[0]: yd - 200}
     bus_c[other[term[0]]] = bus_c[term[0]] - bus_h - T.M2_S
@@ -126,7 +115,7 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
         bus_box[t] = R("met2", xs[0] - half, yc - bus_h // 2, xs[-1] + half, yc + bus_h // 2)
     m1_low = min(bus_c.values()) - T.VIA1 // 2 - T.M1_ENC_VIA1_1D
 
-    # -- body tap --------------------------------------------------------------
+    # BODY TAP
     b_m1_top = m1_low - T.M1_S - 10
     cut_y = b_m1_top - T.M1_ENC_MCON - T.MCON
     tap_lo, tap_hi = cut_y - T.TAP_ENC_LICON_SIDE, cut_y + T.LICON + T.TAP_ENC_LICON_SIDE
@@ -140,7 +129,7 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
                                 b_m1_top - (cut_y - T.M1_ENC_MCON), T.M1_AREA)
     b_box = R("met1", bm_lo, cut_y - T.M1_ENC_MCON, bm_hi, b_m1_top)
 
-    # -- implants, threshold markers, wells -----------------------------------
+    # IMPLANTS, MARKERS, WELLS
     dev_imp, tap_imp = ("nsdm", "psdm") if k.polarity == "n" else ("psdm", "nsdm")
     R(dev_imp, 0, yd - T.SDM_ENC_DIFF, cell_w, yt + T.SDM_ENC_DIFF)
     R(tap_imp, 0, tap_lo - T.SDM_ENC_DIFF, cell_w, tap_hi + T.SDM_ENC_DIFF)
@@ -172,9 +161,7 @@ PIN_LAYER = {"D": "met2", "G": "met1", "S": "met2", "B": "met1"}
 
 def mos(d: Description) -> Cell:
     """One device, alone: ports D G S B."""
-    layout = kdb.Layout()
-    layout.dbu = T.DBU_UM
-    top = layout.create_cell(d.name)
+    layout, top = new_cell(d.name)
     geo = draw_mos(top, d)
     pins = [pin(top, n, PIN_LAYER[n], geo[n]) for n in ("D", "G", "S", "B")]
     net = spice.subckt(d.name, ["D", "G", "S", "B"],
@@ -190,16 +177,7 @@ def mos_abutted(d: Description) -> Cell:
     n-taps, and a met1 link joins the two tap straps across the boundary.
     """
     name = d.name + "_abut"
-    layout = kdb.Layout()
-    layout.dbu = T.DBU_UM
-    top = layout.create_cell(name)
-    unit = layout.create_cell(d.name)
-    geo = draw_mos(unit, d)
-    step = geo["boundary"].width()
-    top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(0, 0)))
-    top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(step, 0)))
-    top.flatten(True)
-    shift = kdb.Trans(step, 0)
+    layout, top, geo, shift = abut_twice(name, d, draw_mos)
     b_a, b_b = geo["B"], shift * geo["B"]
     link = rect(top, "met1", b_a.left, b_a.bottom, b_b.right, b_a.top)
     pins = []

@@ -31,16 +31,67 @@ off: SIGNOFF OPEN means that everything still failing stands on a row of
 
 | part | cells | where |
 |---|---|---|
-| 1, device primitives | nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, each at three sizes, alone and abutted to itself (18 cells) | `dhalayoutkit/devices/mos.py`, listed in `cells/primitives.py` and `signoff/primitives.toml` |
+| 1, device primitives | nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, cap_mim_m3_1, each at three sizes, alone and abutted to itself (30 cells), and six cells for the drawing options and the other resistor widths | `dhalayoutkit/devices/` (mos.py, res.py, mim.py), listed in `cells/primitives.py` and `signoff/primitives.toml` |
 
-Views: `make gds` (build/gds), `make netlists` (build/spice). Layers and rules
-live in `dhalayoutkit/tech.py`, each rule with the kit deck's name for it.
-Not built yet: everything named on `signoff/pending`.
+Views, each under `build/`: `make gds`, `make netlists` (SPICE from the
+description), `make lef` (from the layout) and `make pex` (Magic's RC netlists,
+by `signoff extract`). Layers and rules live in `dhalayoutkit/tech.py`, each
+rule with the kit deck's name for it. Not built yet: everything named on
+`signoff/pending`.
 
 The MOS cell, gate strap on top: poly gate bar with a licon per finger, li and
 met1 bar (pin G); source/drain strips of licon, li, mcon and met1; two met2
 buses under the diffusion (pins S and D); a body tap strap (pin B). Implants,
 LVTN, HVI and the n-well reach the left and right boundary, so a cell abutted
 to itself merges them; every conductor stays at least 0.28 um inside those
-sides (0.285 um at the nearest, over the 22 reference cells, measured from
+sides (0.285 um at the nearest, over the 22 MOS reference cells, measured from
 the GDS of `make gds`; the test holds each to 0.15 um).
+
+The resistor segment runs up the cell: a p-tap strap (pin B, the model's
+substrate terminal) at the bottom, then the poly with a 2.08 um contact head at
+each end (pins R0 and R1 on met1 over li), the body between them under the
+poly.res marker. Each head carries 0.19 x 2 um slot contacts, one to eight
+with the width. URPM, NPC and PSDM reach the left and right boundary. The
+body length is the model's l; Magic extracts it as one of the kit's
+fixed-width devices (sky130_fd_pr__res_xhigh_po_1p41 and so on), which the
+kit's models wrap round sky130_fd_pr__res_xhigh_po with that w. The shortest
+body is 0.51 um, because Magic checks P+ poly.1a (0.35 um) on the body less
+80 nm of contact at each end.
+
+The MIM capacitor: CAPM exactly w x l on a met3 bottom plate that encloses it
+by 0.14 um and carries a tab below (pin BOT, met3); a via3 array on CAPM to a
+met4 plate (pin TOP). The bottom plate keeps 0.65 um from every side, so two
+cells abutted keep capm.2b (1.2 um) between their plates.
+
+| cell | ports |
+|---|---|
+| MOS, alone | D G S B |
+| MOS, abutted | DA GA SA DB GB SB B |
+| res_xhigh_po, alone | R0 R1 B |
+| res_xhigh_po, abutted | R0A R1A R0B R1B B |
+| cap_mim_m3_1, alone | TOP BOT |
+| cap_mim_m3_1, abutted | TOPA BOTA TOPB BOTB |
+
+## Value benches
+
+`benches/res.sp` holds each extracted segment against the kit device of its
+drawn w and l in the same deck, with R1 at vdd/2, R0 0.1 V above it and the
+body at ground. `benches/mim.sp` drives each top plate with 1 V AC at 1 MHz
+and reads the current in the bottom plate's ammeter, so only the capacitance
+across the terminals counts. Each prints `err_pct`, extracted over kit, less
+one. Their arithmetic is held by a test with ideal stand-ins of known error.
+
+| row | limit | worst | where | run |
+|---|---|---|---|---|
+| res_segment_value | -2 to 2 % | 1.094 % | ff, res_xhigh_po_w0p35_l0p51, alone and abutted | `signoff run signoff/primitives.toml` |
+| mim_value | -2 to 10 % | 6.253 % | ff, cap_mim_m3_1_w1_l1_abut | `signoff run signoff/primitives.toml` |
+
+The resistor's error is its heads' li and met1 resistance, which Magic's RC
+extraction adds to the kit device. At tt the bench printed 0.93 % on
+res_xhigh_po_w0p35_l0p51, whose kit value is 3547 Ohm in an ngspice .op of the
+kit device alone at 27 C, so the heads add 33 Ohm.
+
+The MIM's error is the met4-to-met3 capacitance that Magic extracts beside the
+device: 4.67 fF on the 10 x 5 um capacitor in `make pex`, against 104.5 fF from
+the kit model, 2 fF/um2 x 10.15 um x 5.15 um, or 4.46 % by hand, which the
+bench printed at tt (4.465 %).

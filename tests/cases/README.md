@@ -3,3 +3,6 @@
 | file | what it holds | where its numbers come from |
 |---|---|---|
 | nfet_01v8_lvt_w1_l0p15_f2.spice | the subcircuit the description `nfet_01v8_lvt`, W 1 um a finger, L 0.15 um, 2 fingers must write | written out here: W total 2 um; three 0.29 um strips S D S, so as = 2 x 0.29 x 1 = 0.58 um2, ad = 0.29 um2, ps = 2 x 2 x (1 + 0.29) = 5.16 um, pd = 2.58 um |
+| res_xhigh_po_w1p41_l8.spice | the subcircuit of the segment `res_xhigh_po`, W 1.41 um, L 8 um | written out here: one kit device, w and l as drawn, the body on B |
+| cap_mim_m3_1_w10_l5.spice | the subcircuit of the capacitor `cap_mim_m3_1`, W 10 um, L 5 um | written out here: one kit device, the top plate first |
+| lef_two_metals.lef | the LEF the writer must give for a cell drawn in the test: boundary 2 x 1 um, an L of met1 with pin A on its left end, a met2 box that is pin Z whole, and an li box | written out here: met1 less the pin is two rectangles, (0.4, 0.1)-(1.8, 0.3) and (1.6, 0.3)-(1.8, 0.5); met2 leaves nothing to obstruct; li is obstruction whole |
