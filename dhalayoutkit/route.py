@@ -70,3 +70,18 @@ def pin(cell: kdb.Cell, name: str, metal: str, box: kdb.Box) -> Pin:
     cell.shapes(pin_layer).insert(box)
     cell.shapes(pin_layer).insert(kdb.Text(name, kdb.Trans(box.center())))
     return Pin(name, metal, box)
+
+
+def pair_pins(cell: kdb.Cell, geo: dict, shift: kdb.Trans, pin_layer: dict, body: str = "") -> list:
+    """Pins of two abutted copies: each terminal of `pin_layer` with suffix A, then B.
+
+    Where `body` names a met1 strap of the unit, a met1 link joins the two
+    copies' straps across the boundary and carries the one body pin.
+    """
+    pins = [pin(cell, name + suffix, metal, t * geo[name])
+            for suffix, t in (("A", kdb.Trans()), ("B", shift))
+            for name, metal in pin_layer.items()]
+    if body:
+        a, b = geo[body], shift * geo[body]
+        pins.append(pin(cell, body, "met1", rect(cell, "met1", a.left, a.bottom, b.right, a.top)))
+    return pins

@@ -3,7 +3,7 @@ import klayout.db as kdb
 from .. import tech
 from .. import netlist as spice
 from ..cell import Cell, Description, abut_twice, new_cell
-from ..route import cut_starts, pin, rect
+from ..route import cut_starts, pair_pins, pin, rect
 
 T = tech
 
@@ -64,10 +64,7 @@ def mim_abutted(d: Description) -> Cell:
     """Two capacitors, boundary to boundary: ports TOPA BOTA TOPB BOTB."""
     name = d.name + "_abut"
     layout, top, geo, shift = abut_twice(name, d, draw_mim)
-    pins = []
-    for suffix, t in (("A", kdb.Trans()), ("B", shift)):
-        for n in ("TOP", "BOT"):
-            pins.append(pin(top, n + suffix, PIN_LAYER[n], t * geo[n]))
+    pins = pair_pins(top, geo, shift, PIN_LAYER)
     net = spice.subckt(name, [p.name for p in pins],
                        [mim_line("CA", d, "TOPA", "BOTA"), mim_line("CB", d, "TOPB", "BOTB")],
                        comment=f"{name}: two {d.name} abutted, written from the description by dhalayoutkit")

@@ -3,7 +3,7 @@ import klayout.db as kdb
 from .. import tech
 from .. import netlist as spice
 from ..cell import Cell, Description, abut_twice, new_cell
-from ..route import cut_row, cut_starts, grow_to_area, pin, rect, snap_down, snap_up
+from ..route import cut_row, cut_starts, grow_to_area, pair_pins, pin, rect, snap_down, snap_up
 
 T = tech
 
@@ -178,15 +178,8 @@ def mos_abutted(d: Description) -> Cell:
     """
     name = d.name + "_abut"
     layout, top, geo, shift = abut_twice(name, d, draw_mos)
-    b_a, b_b = geo["B"], shift * geo["B"]
-    link = rect(top, "met1", b_a.left, b_a.bottom, b_b.right, b_a.top)
-    pins = []
-    for suffix, t in (("A", kdb.Trans()), ("B", shift)):
-        for n in ("D", "G", "S"):
-            pins.append(pin(top, n + suffix, PIN_LAYER[n], t * geo[n]))
-    pins.append(pin(top, "B", "met1", link))
-    ports = [p.name for p in pins]
-    net = spice.subckt(name, ports,
+    pins = pair_pins(top, geo, shift, {n: PIN_LAYER[n] for n in ("D", "G", "S")}, body="B")
+    net = spice.subckt(name, [p.name for p in pins],
                        [spice.mos_line("MA", d, "DA", "GA", "SA", "B"),
                         spice.mos_line("MB", d, "DB", "GB", "SB", "B")],
                        comment=f"{name}: two {d.name} abutted, written from the description by dhalayoutkit")

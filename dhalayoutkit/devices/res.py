@@ -3,7 +3,7 @@ import klayout.db as kdb
 from .. import tech
 from .. import netlist as spice
 from ..cell import Cell, Description, abut_twice, new_cell
-from ..route import cut_row, cut_starts, grow_to_area, pin, rect, snap_up
+from ..route import cut_row, cut_starts, grow_to_area, pair_pins, pin, rect, snap_up
 
 T = tech
 
@@ -94,13 +94,7 @@ def res_abutted(d: Description) -> Cell:
     """
     name = d.name + "_abut"
     layout, top, geo, shift = abut_twice(name, d, draw_res)
-    b_a, b_b = geo["B"], shift * geo["B"]
-    link = rect(top, "met1", b_a.left, b_a.bottom, b_b.right, b_a.top)
-    pins = []
-    for suffix, t in (("A", kdb.Trans()), ("B", shift)):
-        for n in ("R0", "R1"):
-            pins.append(pin(top, n + suffix, "met1", t * geo[n]))
-    pins.append(pin(top, "B", "met1", link))
+    pins = pair_pins(top, geo, shift, {"R0": "met1", "R1": "met1"}, body="B")
     net = spice.subckt(name, [p.name for p in pins],
                        [res_line("RA", d, "R0A", "R1A", "B"), res_line("RB", d, "R0B", "R1B", "B")],
                        comment=f"{name}: two {d.name} abutted, written from the description by dhalayoutkit")
