@@ -87,11 +87,11 @@ one. Their arithmetic is held by a test with ideal stand-ins of known error.
 | mim_value | -2 to 10 % | 6.253 % | ff, cap_mim_m3_1_w1_l1_abut | `signoff run signoff/primitives.toml` |
 
 The resistor's error is its heads' li and met1 resistance, which Magic's RC
-extraction adds to the kit device. At tt the bench printed 0.93 % on
-res_xhigh_po_w0p35_l0p51, whose kit value is 3547 Ohm in an ngspice .op of the
-kit device alone at 27 C, so the heads add 33 Ohm.
+extraction adds to the kit device, so it falls as the body grows: at tt the
+signoff run printed 0.93 % on the shortest segment, res_xhigh_po_w0p35_l0p51,
+and 0.03 to 0.36 % on the others.
 
 The MIM's error is the met4-to-met3 capacitance that Magic extracts beside the
 device: 4.67 fF on the 10 x 5 um capacitor in `make pex`, against 104.5 fF from
-the kit model, 2 fF/um2 x 10.15 um x 5.15 um, or 4.46 % by hand, which the
+the kit model, 2 fF/um2 x 10.15 um x 5.15 um. Their ratio, 4.46 %, is what the
 bench printed at tt (4.465 %).
