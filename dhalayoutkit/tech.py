@@ -134,8 +134,6 @@ URPM_W = 1270           # urpm.1a
 NPC_ENC_RES = 95        # as Magic's cifoutput grows NPC round the resistor
 PSDM_ENC_RES = 110
 RES_DIFF_S = 480        # poly.9, resistor to diffusion or tap
-RES_S = 210             # poly.2 as Magic applies it between precision resistors
-LI_ENC_MCON = 0         # ct.4
 # MIM capacitor, cap_mim_m3_1
 CAPM_MIN = 1000         # capm.1
 CAPM_MAX = 30000        # the kit's PCell ceiling; a larger capacitor is an array
@@ -144,9 +142,6 @@ CAPM_ENC_VIA3 = 140     # capm.4
 VIA3 = 200              # via3.1
 VIA3_S = 200            # via3.2
 M4_ENC_VIA3 = 65        # m4.3
-M3_W = 300              # m3.1
-M4_W = 300              # m4.1
-M3_AREA = 240000        # m3.6, nm2
 CAPM_PLATE_S = 1200     # capm.2b, between two bottom plates
 M3_CAPM_S = 1340        # Magic's metal3 to an unrelated MIM (capm.11 there; 0.5 um in the KLayout deck)
 # the MIM's bottom plate keeps this far from every side, so two cells abutted
