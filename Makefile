@@ -9,9 +9,9 @@ STAMP  := $(VENV)/.installed
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup gds netlists lef pex signoff test clean
+.PHONY: all setup gds netlists lef pex matched checks signoff test clean
 
-all: gds netlists lef pex
+all: gds netlists lef pex matched
 
 # A venv over the system's site-packages (klayout is there); pip adds what
 # pyproject.toml names and the machine lacks.
@@ -34,11 +34,19 @@ netlists: $(STAMP)
 lef: $(STAMP)
 	$(PY) -m cells.primitives lef build/lef
 
+# the matched sets of every composite, which the geometry checks read
+matched: $(STAMP)
+	$(PY) -m cells.primitives matched build/checks
+
+# the centroid and dummy checks on every composite, judged by their limits
+checks: gds matched
+	$(PY) -m dhalayoutkit.checks build/checks/matched.json --judge
+
 # Magic's RC netlists of every cell, as signoff's benches simulate them
 pex: gds netlists
 	signoff extract signoff/primitives.toml
 
-signoff: all
+signoff: all checks
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 test: $(STAMP)

@@ -1,7 +1,10 @@
 import argparse
+import json
 import sys
+from pathlib import Path
 
 from dhalayoutkit import Description
+from dhalayoutkit.composites.pairs import PairDescription, matched, pair, pair_abutted
 from dhalayoutkit.devices.mim import mim, mim_abutted
 from dhalayoutkit.devices.mos import mos, mos_abutted
 from dhalayoutkit.devices.res import res, res_abutted
@@ -47,6 +50,24 @@ MOS_OPTIONS = [
 ]
 
 
+PAIR_SIZES = [
+    # device, w per finger (um), l (um), fingers of each device, pattern
+    ("nfet_01v8_lvt", 1, 0.5, 8, "ABBABAAB"),
+    ("nfet_01v8_lvt", 1, 0.5, 8, "ABBA/BAAB"),
+    ("nfet_01v8_lvt", 10, 0.35, 40, "ABBABAAB"),        # the block's input size, n side
+    ("nfet_01v8_lvt", 10, 0.35, 40, "ABBA/BAAB"),
+    ("pfet_01v8_lvt", 1, 0.35, 8, "ABBABAAB"),
+    ("pfet_01v8_lvt", 1, 0.35, 8, "ABBA/BAAB"),
+    ("pfet_01v8_lvt", 10, 0.35, 40, "ABBABAAB"),        # the input followers M1, 400 um each
+    ("pfet_01v8_lvt", 10, 0.35, 40, "ABBA/BAAB"),
+]
+
+
+def pair_descriptions() -> list:
+    return [PairDescription(dev, w, l, f, pattern, sources=sources)
+            for sources in ("common", "split") for dev, w, l, f, pattern in PAIR_SIZES]
+
+
 def descriptions() -> list:
     return ([Description(dev, w, l, f) for dev, w, l, f in MOS_SIZES]
             + [Description(dev, w, l) for dev, w, l in PASSIVE_SIZES])
@@ -60,14 +81,31 @@ def cells() -> list:
         out.append(abutted(d))
     out.extend(mos(d) for d in MOS_OPTIONS)
     out.extend(res(d) for d in RES_WIDTHS)
+    for d in pair_descriptions():
+        out.append(pair(d))
+        out.append(pair_abutted(d))
     return out
+
+
+def matched_sets() -> dict:
+    """What the geometry checks hold each composite to: its matched sets and its GDS."""
+    found = []
+    for d in pair_descriptions():
+        for name, abutted in ((d.name, False), (d.name + "_abut", True)):
+            found.append({"cell": name, "gds": f"build/gds/{name}.gds", "matched": matched(d, abutted)})
+    return {"cells": found}
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="write the views of the reference cells")
-    ap.add_argument("view", choices=["gds", "spice", "lef", "list"])
+    ap.add_argument("view", choices=["gds", "spice", "lef", "list", "matched"])
     ap.add_argument("folder", nargs="?", default="build")
     a = ap.parse_args(argv)
+    if a.view == "matched":
+        path = Path(a.folder) / "matched.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(matched_sets(), indent=1) + "\n")
+        return 0
     for c in cells():
         if a.view == "gds":
             c.write_gds(f"{a.folder}/{c.name}.gds")

@@ -11,6 +11,27 @@ def size_tag(value_um: float) -> str:
     return f"{value_um:g}".replace(".", "p")
 
 
+LENGTHS = ("w", "l")
+COUNTS = ("fingers", "multiplier")
+WORDS = ("device", "gate_contact", "first_terminal", "kit")
+
+
+def check_types(d, lengths=(), counts=(), words=()) -> None:
+    """Refuse a field of the wrong type by name, before any arithmetic meets it."""
+    for name in lengths:
+        v = getattr(d, name)
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise TypeError(f"{name} must be a number of um, not {v!r} ({type(v).__name__})")
+    for name in counts:
+        v = getattr(d, name)
+        if isinstance(v, bool) or not isinstance(v, int):
+            raise TypeError(f"{name} must be a whole number (int), not {v!r} ({type(v).__name__})")
+    for name in words:
+        v = getattr(d, name)
+        if not isinstance(v, str):
+            raise TypeError(f"{name} must be a string, not {v!r} ({type(v).__name__})")
+
+
 @dataclass(frozen=True)
 class Description:
     """What a device cell is. Lengths in um; w is the width of one finger."""
@@ -21,12 +42,11 @@ class Description:
     multiplier: int = 1
     gate_contact: str = "top"       # "top", "bottom" or "both": where the gate strap runs
     first_terminal: str = "S"       # the diffusion strip at the left end: "S" or "D"
-    pattern: str = ""               # placement pattern of a composite (ABAB, ABBA, ...)
-    ring: str = ""                  # guard ring type of a composite
     kit: str = tech.KIT
 
     def __post_init__(self):
         tech.check_kit(self.kit)
+        check_types(self, LENGTHS, COUNTS, WORDS)
         if self.device in tech.MOS:
             self._check_mos()
         elif self.device in tech.PASSIVES:
@@ -50,10 +70,10 @@ class Description:
             raise ValueError(f"{self.device}: L {self.l} um is under {tech.um(kind.l_min):g} um")
         if l_nm > kind.l_max:
             raise ValueError(f"{self.device}: L {self.l} um is over {tech.um(kind.l_max):g} um")
-        if int(self.fingers) != self.fingers or self.fingers < 1:
-            raise ValueError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
-        if int(self.multiplier) != self.multiplier or self.multiplier < 1:
-            raise ValueError(f"multiplier must be a whole number of at least 1, not {self.multiplier!r}")
+        if self.fingers < 1:
+            raise ValueError(f"fingers must be at least 1, not {self.fingers}")
+        if self.multiplier < 1:
+            raise ValueError(f"multiplier must be at least 1, not {self.multiplier}")
 
     def _check_passive(self):
         w_nm, l_nm = tech.to_nm(self.w), tech.to_nm(self.l)

@@ -1,5 +1,3 @@
-"""Straps, contact rows, vias and pins, in integer nm on the 5 nm grid."""
-
 import klayout.db as kdb
 
 from . import tech
@@ -72,14 +70,34 @@ def pin(cell: kdb.Cell, name: str, metal: str, box: kdb.Box) -> Pin:
     return Pin(name, metal, box)
 
 
-def pair_pins(cell: kdb.Cell, geo: dict, shift: kdb.Trans, pin_layer: dict, body: str = "") -> list:
-    """Pins of two abutted copies: each terminal of `pin_layer` with suffix A, then B.
+def tap_strap(cell: kdb.Cell, x_lo: int, x_hi: int, cut_y: int) -> tuple:
+    """A body tap from x_lo to x_hi: a licon row at cut_y, li and a met1 strap over it.
+
+    Returns the tap box and the met1 box. The tap's implant is the caller's.
+    """
+    tap = rect(cell, "tap", x_lo, cut_y - tech.TAP_ENC_LICON_SIDE,
+               x_hi, cut_y + tech.LICON + tech.TAP_ENC_LICON_SIDE)
+    tx = cut_row(cell, "licon", x_lo + tech.TAP_ENC_LICON, x_hi - tech.TAP_ENC_LICON,
+                 cut_y, tech.LICON, tech.LICON_S)
+    li_lo, li_hi = grow_to_area(tx[0] - tech.LI_ENC_LICON_1D, tx[-1] + tech.LICON + tech.LI_ENC_LICON_1D,
+                                tech.LICON, tech.LI_AREA)
+    rect(cell, "li", li_lo, cut_y, li_hi, cut_y + tech.LICON)
+    tm = cut_row(cell, "mcon", li_lo, li_hi, cut_y, tech.MCON, tech.MCON_S)
+    m_lo, m_hi = grow_to_area(tm[0] - tech.M1_ENC_MCON_1D, tm[-1] + tech.MCON + tech.M1_ENC_MCON_1D,
+                              tech.MCON + 2 * tech.M1_ENC_MCON, tech.M1_AREA)
+    met1 = rect(cell, "met1", m_lo, cut_y - tech.M1_ENC_MCON, m_hi, cut_y + tech.MCON + tech.M1_ENC_MCON)
+    return tap, met1
+
+
+def pair_pins(cell: kdb.Cell, geo: dict, shift: kdb.Trans, pin_layer: dict, body: str = "",
+              suffixes: tuple = ("A", "B")) -> list:
+    """Pins of two abutted copies: each terminal of `pin_layer` with the first suffix, then the second.
 
     Where `body` names a met1 strap of the unit, a met1 link joins the two
     copies' straps across the boundary and carries the one body pin.
     """
     pins = [pin(cell, name + suffix, metal, t * geo[name])
-            for suffix, t in (("A", kdb.Trans()), ("B", shift))
+            for suffix, t in zip(suffixes, (kdb.Trans(), shift))
             for name, metal in pin_layer.items()]
     if body:
         a, b = geo[body], shift * geo[body]

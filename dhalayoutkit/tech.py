@@ -105,6 +105,14 @@ M2_ENC_VIA1_1D = 85     # m2.5, on two adjacent edges
 M2_W = 140              # m2.1
 M2_S = 140              # m2.2
 M2_AREA = 67600         # m2.6, nm2
+# via2 and met3
+VIA2 = 200              # via2.1a
+VIA2_S = 200            # via2.2
+M2_ENC_VIA2 = 40        # via2.4
+M2_ENC_VIA2_1D = 85     # via2.4a, on two adjacent edges
+M3_ENC_VIA2 = 65        # m3.4
+M3_W = 300              # m3.1
+M3_S = 300              # m3.2
 # implants and wells
 SDM_ENC_DIFF = 125      # nsd.5a / psd.5a
 SDM_W = 380             # nsdm.2 / psdm.2

@@ -53,15 +53,31 @@ def test_unknown_kit_is_refused():
 
 @pytest.mark.parametrize("kwargs, says", [
     (dict(w=0.4213), "not on the 5 nm manufacturing grid"),
-    (dict(fingers=0), "fingers must be a whole number"),
-    (dict(fingers=1.5), "fingers must be a whole number"),
-    (dict(multiplier=0), "multiplier must be a whole number"),
+    (dict(fingers=0), "fingers must be at least 1"),
+    (dict(multiplier=0), "multiplier must be at least 1"),
     (dict(gate_contact="left"), "gate_contact must be"),
     (dict(first_terminal="B"), "first_terminal must be"),
 ])
 def test_garbled_description_is_refused(kwargs, says):
     args = dict(device="nfet_01v8_lvt", w=1, l=0.15) | kwargs
     with pytest.raises(ValueError, match=says):
+        Description(**args)
+
+
+# each once as a new user might type it
+@pytest.mark.parametrize("kwargs, says", [
+    (dict(w="1"), "w must be a number of um, not '1' \\(str\\)"),
+    (dict(l="0.15"), "l must be a number of um, not '0.15' \\(str\\)"),
+    (dict(w=None), "w must be a number of um, not None"),
+    (dict(fingers=True), "fingers must be a whole number \\(int\\), not True \\(bool\\)"),
+    (dict(fingers=2.0), "fingers must be a whole number \\(int\\), not 2.0 \\(float\\)"),
+    (dict(fingers=1.5), "fingers must be a whole number"),
+    (dict(multiplier=2.0), "multiplier must be a whole number \\(int\\), not 2.0"),
+    (dict(gate_contact=1), "gate_contact must be a string"),
+])
+def test_wrong_type_is_refused_by_field_name(kwargs, says):
+    args = dict(device="nfet_01v8_lvt", w=1, l=0.15) | kwargs
+    with pytest.raises(TypeError, match=says):
         Description(**args)
 
 

@@ -35,7 +35,7 @@ def test_passive_size_at_limit_is_taken(device, w, l):
 
 
 @pytest.mark.parametrize("kwargs", [dict(fingers=2), dict(multiplier=3), dict(gate_contact="both"),
-                                    dict(first_terminal="D"), dict(fingers=1.5)])
+                                    dict(first_terminal="D")])
 def test_mos_option_on_a_passive_is_refused(kwargs):
     with pytest.raises(ValueError, match="are MOS options"):
         Description("res_xhigh_po", 1.41, 8, **kwargs)

@@ -3,7 +3,7 @@ import klayout.db as kdb
 from .. import tech
 from .. import netlist as spice
 from ..cell import Cell, Description, abut_twice, new_cell
-from ..route import cut_row, cut_starts, grow_to_area, pair_pins, pin, rect, snap_up
+from ..route import cut_starts, pair_pins, pin, rect, snap_up, tap_strap
 
 T = tech
 
@@ -24,21 +24,10 @@ def draw_res(cell: kdb.Cell, d: Description) -> dict:
         return rect(cell, name, a, b, c, e)
 
     # BODY TAP
-    tap_lo, tap_hi = 0, T.LICON + 2 * T.TAP_ENC_LICON_SIDE
-    cut_y = tap_lo + T.TAP_ENC_LICON_SIDE
-    R("tap", T.EDGE_KEEPOUT, tap_lo, cell_w - T.EDGE_KEEPOUT, tap_hi)
-    tx = cut_row(cell, "licon", T.EDGE_KEEPOUT + T.TAP_ENC_LICON, cell_w - T.EDGE_KEEPOUT - T.TAP_ENC_LICON,
-                 cut_y, T.LICON, T.LICON_S)
-    tl_lo, tl_hi = grow_to_area(tx[0] - T.LI_ENC_LICON_1D, tx[-1] + T.LICON + T.LI_ENC_LICON_1D,
-                                T.LICON, T.LI_AREA)
-    R("li", tl_lo, cut_y, tl_hi, cut_y + T.LICON)
-    tm = cut_row(cell, "mcon", tl_lo, tl_hi, cut_y, T.MCON, T.MCON_S)
-    bm_lo, bm_hi = grow_to_area(tm[0] - T.M1_ENC_MCON_1D, tm[-1] + T.MCON + T.M1_ENC_MCON_1D,
-                                T.MCON + 2 * T.M1_ENC_MCON, T.M1_AREA)
-    b_box = R("met1", bm_lo, cut_y - T.M1_ENC_MCON, bm_hi, cut_y + T.MCON + T.M1_ENC_MCON)
+    tap, b_box = tap_strap(cell, T.EDGE_KEEPOUT, cell_w - T.EDGE_KEEPOUT, T.TAP_ENC_LICON_SIDE)
 
     # POLY AND BODY MARKER
-    y0 = tap_hi + T.RES_DIFF_S
+    y0 = tap.top + T.RES_DIFF_S
     y1 = y0 + 2 * T.RES_HEAD + body
     R("poly", x0, y0, x1, y1)
     R("polyres", x0, y0 + T.RES_HEAD, x1, y1 - T.RES_HEAD)
@@ -64,7 +53,7 @@ def draw_res(cell: kdb.Cell, d: Description) -> dict:
     # URPM, NPC and PSDM run to the left and right boundary, so abutted cells merge them
     R("urpm", 0, y0 - T.URPM_ENC_POLY, cell_w, y1 + T.URPM_ENC_POLY)
     R("npc", 0, y0 - T.NPC_ENC_RES, cell_w, y1 + T.NPC_ENC_RES)
-    R("psdm", 0, tap_lo - T.SDM_ENC_DIFF, cell_w, y1 + T.PSDM_ENC_RES)
+    R("psdm", 0, tap.bottom - T.SDM_ENC_DIFF, cell_w, y1 + T.PSDM_ENC_RES)
 
     bbox = cell.bbox()
     boundary = R("boundary", 0, bbox.bottom, cell_w, bbox.top)

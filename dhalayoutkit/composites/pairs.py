@@ -1,0 +1,422 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from .. import tech
+from .. import netlist as spice
+from ..cell import Cell, Description, abut_twice, check_types, new_cell, size_tag
+from ..route import cut_starts, grow_to_area, pair_pins, pin, rect, snap_down, snap_up, tap_strap
+
+T = tech
+
+PAIR_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+# One row is ABBA then BAAB: each device then has one unit at a row end, where
+# its outer source strip is shared with a dummy and so carries half the current
+# of the others. ABBA alone gives both ends to A, which costs a source IR drop
+# that only A sees.
+DEFAULT_PATTERN = {1: "ABBABAAB", 2: "ABBA/BAAB"}
+DEFAULT_DUMMIES = 2
+DUMMY = "B"                     # the net of every dummy gate: off, tied to the body
+
+
+@dataclass(frozen=True)
+class PairDescription:
+    """A matched pair A, B. Each letter of `pattern` is a unit of two fingers around
+    its own drain; rows are separated by "/", and the rows repeat until each device
+    has `fingers` fingers. w is the width of one finger."""
+    device: str
+    w: float
+    l: float
+    fingers: int                    # of each device
+    pattern: str = DEFAULT_PATTERN[1]
+    dummies: int = DEFAULT_DUMMIES  # dummy fingers at each end of each row
+    sources: str = "common"         # "common" (differential pair) or "split" (SA and SB)
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        check_types(self, ("w", "l"), ("fingers", "dummies"), ("device", "pattern", "sources", "kit"))
+        if self.device not in PAIR_DEVICES:
+            raise ValueError(f"a pair is drawn of {' or '.join(PAIR_DEVICES)}, not {self.device!r}")
+        self.unit                                   # the device's own size limits
+        if T.to_nm(self.l) < T.LICON + 2 * T.POLY_ENC_LICON_1D:
+            raise ValueError(f"{self.device}: L {self.l} um is under "
+                             f"{T.um(T.LICON + 2 * T.POLY_ENC_LICON_1D):g} um, the narrowest gate "
+                             "that carries its own poly contact")
+        if self.sources not in ("common", "split"):
+            raise ValueError(f"sources must be common or split, not {self.sources!r}")
+        if self.dummies < 1:
+            raise ValueError(f"dummies must be at least 1 at each row end, not {self.dummies}")
+        rows = self.pattern.split("/")
+        if any(not r or set(r) - {"A", "B"} for r in rows):
+            raise ValueError(f"pattern {self.pattern!r}: each row is a string of A and B, rows split by '/'")
+        if len(rows) > 2:
+            raise ValueError(f"pattern {self.pattern!r}: one or two rows, not {len(rows)}")
+        if len({len(r) for r in rows}) != 1:
+            raise ValueError(f"pattern {self.pattern!r}: the rows are not of one length")
+        a, b = self.pattern.count("A"), self.pattern.count("B")
+        if a != b:
+            raise ValueError(f"pattern {self.pattern!r} has {a} A units and {b} B units")
+        if self.fingers % (2 * a):
+            raise ValueError(f"fingers {self.fingers}: the pattern {self.pattern!r} gives each device "
+                             f"{2 * a} fingers a repeat, so fingers must be a multiple of {2 * a}")
+
+    @property
+    def unit(self) -> Description:
+        return Description(self.device, self.w, self.l, self.fingers, kit=self.kit)
+
+    @property
+    def rows(self) -> list:
+        repeat = self.fingers // (2 * self.pattern.count("A"))
+        return [r * repeat for r in self.pattern.split("/")]
+
+    @property
+    def form(self) -> str:
+        return "interdigitated" if len(self.rows) == 1 else "common_centroid"
+
+    @property
+    def name(self) -> str:
+        name = f"{self.unit.name}_{self.form}"
+        if self.pattern != DEFAULT_PATTERN[len(self.rows)]:
+            name += "_p" + self.pattern.replace("/", "_")
+        if self.dummies != DEFAULT_DUMMIES:
+            name += f"_d{self.dummies}"
+        if self.sources == "split":
+            name += "_split"
+        return name
+
+    @property
+    def ports(self) -> list:
+        if self.sources == "common":
+            return ["DA", "GA", "DB", "GB", "S"]
+        return ["DA", "GA", "SA", "DB", "GB", "SB"]
+
+    def source(self, unit: str) -> str:
+        return "S" if self.sources == "common" else "S" + unit
+
+
+# ROW PLAN
+def plan_row(d: PairDescription, units: str):
+    """Gate nets and strip nets of one row, left to right (one strip more than gates).
+
+    A unit is S g D g S. Units of one source share their source strip; between
+    two sources an off gate (a dummy) keeps the diffusion continuous, so every
+    finger sees the same surroundings. The end dummies' strips take the source
+    next to them, so they carry no current.
+    """
+    gates, strips = [], [d.source(units[0])]
+    for _ in range(d.dummies):
+        gates.append(DUMMY)
+        strips.append(strips[-1])
+    for k, u in enumerate(units):
+        if k and d.source(u) != strips[-1]:
+            gates.append(DUMMY)
+            strips.append(d.source(u))
+        gates += ["G" + u, "G" + u]
+        strips += ["D" + u, d.source(u)]
+    for _ in range(d.dummies):
+        gates.append(DUMMY)
+        strips.append(strips[-1])
+    return gates, strips
+
+
+def devices(d: PairDescription) -> list:
+    """(drain, gate, source, {nf, ad, as, pd, ps}) of each distinct device of the pair.
+
+    A strip between two gates gives each of them half its area and perimeter;
+    the first and last strip of a row belong to their one gate.
+    """
+    wf = d.w
+    sd = spice.sd_strip_um()
+    found = {}
+    for units in d.rows:
+        gates, strips = plan_row(d, units)
+        for i, g in enumerate(gates):
+            left, right = strips[i], strips[i + 1]
+            if g == DUMMY:
+                key = (left, g, right) if left <= right else (right, g, left)
+            else:
+                drain = "D" + g[1]
+                key = (drain, g, right if left == drain else left)
+            rec = found.setdefault(key, {"nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+            rec["nf"] += 1
+            for j, net in ((i, left), (i + 1, right)):
+                share = 1.0 if j in (0, len(strips) - 1) else 0.5
+                side = "d" if net == key[0] else "s"
+                rec["a" + side] += share * sd * wf
+                rec["p" + side] += share * 2 * (wf + sd)
+    return [(*key, rec) for key, rec in found.items()]
+
+
+def subckt_lines(d: PairDescription, suffix: str = "") -> list:
+    model = d.unit.kind.model
+    names = {"GA": "A", "GB": "B"}
+    f = spice.fmt
+
+    def net(n):
+        return n if n == "B" else n + suffix
+
+    lines, n_dummy = [], 0
+    for drain, gate, source, rec in devices(d):
+        if gate in names:
+            inst = names[gate]
+        else:
+            n_dummy += 1
+            inst = f"DUM{n_dummy}"
+        lines.append(f"X{inst}{suffix} {net(drain)} {net(gate)} {net(source)} B {model} "
+                     f"w={f(d.w * rec['nf'])} l={f(d.l)} nf={rec['nf']} m=1 "
+                     + " ".join(f"{k}={f(rec[k])}" for k in ("ad", "as", "pd", "ps")))
+    return lines
+
+
+# DRAWING
+def _strip_width() -> int:
+    return T.LICON_GATE_S + T.LICON + T.LICON_GATE_S
+
+
+def _end_width() -> int:
+    return max(T.DIFF_PAST_GATE, T.LICON_GATE_S + T.LICON + T.DIFF_ENC_LICON)
+
+
+# every bus is tall enough to land a via2
+BUS_H = T.VIA2 + 2 * (T.M2_ENC_VIA2 + 5)
+BUS_PITCH = BUS_H + T.M2_S
+STRAP_W = T.VIA2 + 2 * T.M3_ENC_VIA2
+STRAP_PITCH = STRAP_W + T.M3_S
+
+
+class Row:
+    """x positions of a row of `n` gates with `margin` nm for straps at each end."""
+
+    def __init__(self, d: PairDescription, n: int, margin: int = 0):
+        self.gl = T.to_nm(d.l)
+        self.wf = T.to_nm(d.w)
+        self.pitch = self.gl + _strip_width()
+        self.x0 = T.EDGE_KEEPOUT + margin
+        self.x1 = self.x0 + 2 * _end_width() + n * self.gl + (n - 1) * _strip_width()
+        self.cell_w = self.x1 + margin + T.EDGE_KEEPOUT
+        self.gates = [self.x0 + _end_width() + i * self.pitch for i in range(n)]
+        self.strips = [g - T.LICON_GATE_S - T.LICON for g in self.gates] + \
+                      [self.gates[-1] + self.gl + T.LICON_GATE_S]
+        self.pads = [snap_down(g + (self.gl - T.LICON) // 2) for g in self.gates]
+
+
+def draw_row(cell: kdb.Cell, row: Row, gates: list, strips: list, bus_y: dict, gate_span: dict,
+             implant: str, tap_implant: str) -> dict:
+    """One row, diffusion from y = 0 to the finger width, as the top row of the cell.
+
+    Below the diffusion each strip's met1 runs down to a via1 at bus_y[its net].
+    Above: a poly contact on every gate, a met1 stub from it up to its met2
+    gate bus (gate_span: net -> x range, nearest bus first), the dummies'
+    stubs up to the body tap strap. Returns the gate buses, the tap and its met1.
+    """
+    def R(name, a, b, c, e):
+        return rect(cell, name, a, b, c, e)
+
+    yd, yt = 0, row.wf
+    R("diff", row.x0, yd, row.x1, yt)
+
+    # SOURCE AND DRAIN STRIPS
+    lic = cut_starts(yd + T.DIFF_ENC_LICON, yt - T.DIFF_ENC_LICON, T.LICON, T.LICON_S)
+    li_lo, li_hi = grow_to_area(lic[0] - T.LI_ENC_LICON_1D, lic[-1] + T.LICON + T.LI_ENC_LICON_1D,
+                                T.LI_W, T.LI_AREA)
+    mc = cut_starts(li_lo, li_hi, T.MCON, T.MCON_S)
+    m1_top = mc[-1] + T.MCON + T.M1_ENC_MCON_1D
+    half = T.VIA1 // 2 + T.M1_ENC_VIA1
+    for sx, net in zip(row.strips, strips):
+        for y in lic:
+            R("licon", sx, y, sx + T.LICON, y + T.LICON)
+        R("li", sx, li_lo, sx + T.LI_W, li_hi)
+        for y in mc:
+            R("mcon", sx, y, sx + T.MCON, y + T.MCON)
+        xc, yc = sx + T.LICON // 2, bus_y[net]
+        R("met1", xc - half, yc - T.VIA1 // 2 - T.M1_ENC_VIA1_1D, xc + half, m1_top)
+        R("via1", xc - T.VIA1 // 2, yc - T.VIA1 // 2, xc + T.VIA1 // 2, yc + T.VIA1 // 2)
+
+    # GATE CONTACTS
+    pc_y = snap_up(max(yt + T.PC_DIFF_S, li_hi + T.LI_S,
+                       m1_top + T.M1_S + T.M1_ENC_MCON) + 10)
+    for g in row.gates:
+        R("poly", g, yd - T.POLY_ENDCAP, g + row.gl, pc_y + T.LICON + T.POLY_ENC_LICON)
+    R("npc", row.pads[0] - T.NPC_ENC_PC, pc_y - T.NPC_ENC_PC,
+      row.pads[-1] + T.LICON + T.NPC_ENC_PC, pc_y + T.LICON + T.NPC_ENC_PC)
+    pad_w = T.LICON + 2 * T.LI_ENC_LICON_1D
+    pad_lo, pad_hi = grow_to_area(pc_y, pc_y + T.LICON, pad_w, T.LI_AREA)
+    pad_hi = pc_y + (pad_hi - pad_lo)           # grown upward, off the strips' li
+    for x in row.pads:
+        R("licon", x, pc_y, x + T.LICON, pc_y + T.LICON)
+        R("li", x - T.LI_ENC_LICON_1D, pc_y, x + T.LICON + T.LI_ENC_LICON_1D, pad_hi)
+        R("mcon", x, pc_y, x + T.MCON, pc_y + T.MCON)
+
+    # GATE BUSES
+    bus_lo = pc_y + T.MCON + T.M1_ENC_MCON
+    gate_bus = {}
+    for k, (net, (x_lo, x_hi)) in enumerate(gate_span.items()):
+        lo = bus_lo + k * BUS_PITCH
+        gate_bus[net] = R("met2", x_lo, lo, x_hi, lo + BUS_H)
+    stub_top = {net: b.center().y + T.VIA1 // 2 + T.M1_ENC_VIA1_1D for net, b in gate_bus.items()}
+
+    # BODY TAP
+    tap_m1_lo = snap_up(max(stub_top.values()) + T.M1_S)
+    tap, tap_m1 = tap_strap(cell, row.x0, row.x1, tap_m1_lo + T.M1_ENC_MCON)
+    if tap.bottom - yd > T.LU_TAP_DIST:
+        raise ValueError(f"a finger of {T.um(row.wf):g} um puts the far diffusion edge "
+                         f"{T.um(tap.bottom - yd):g} um from the body tap, past LU.2/LU.3")
+
+    # GATE STUBS
+    for x, net in zip(row.pads, gates):
+        xc = x + T.LICON // 2
+        top = tap_m1.top if net == DUMMY else stub_top[net]
+        R("met1", x - T.M1_ENC_MCON_1D, pc_y - T.M1_ENC_MCON, x + T.MCON + T.M1_ENC_MCON_1D, top)
+        if net != DUMMY:
+            yc = gate_bus[net].center().y
+            R("via1", xc - T.VIA1 // 2, yc - T.VIA1 // 2, xc + T.VIA1 // 2, yc + T.VIA1 // 2)
+
+    # IMPLANTS AND MARKERS
+    R(implant, 0, yd - T.SDM_ENC_DIFF, row.cell_w, yt + T.SDM_ENC_DIFF)
+    R(tap_implant, 0, tap.bottom - T.SDM_ENC_DIFF, row.cell_w, tap.top + T.SDM_ENC_DIFF)
+    R("lvtn", 0, yd - T.LVTN_ENC_GATE, row.cell_w, yt + T.LVTN_ENC_GATE)
+    return {"gate_bus": gate_bus, "tap": tap, "tap_met1": tap_m1}
+
+
+def swap_sides(net: str) -> str:
+    return net.translate(str.maketrans("AB", "BA"))
+
+
+def draw_pair(cell: kdb.Cell, d: PairDescription) -> dict:
+    """Draw the pair of `d` into `cell`, boundary's lower left at (0, 0).
+
+    One row: gate buses and body tap above the diffusion, source and drain
+    buses below. Two rows: the second is the first mirrored under the bus
+    stack, its gate buses and tap at the bottom. Each row reaches only its own
+    buses and a common source bus in the middle, so strips of the two rows in
+    one column never meet; met3 straps beyond the row ends join the two rows'
+    buses of each other net, those of A on the left and of B on the right.
+    Returns the boundary and one bus of each port.
+    """
+    k = d.unit.kind
+    plans = [plan_row(d, units) for units in d.rows]
+    n = len(plans[0][0])
+    if any(len(g) != n for g, _ in plans):
+        raise ValueError(f"pattern {d.pattern!r}: the rows need unequal gate counts")
+    implant, tap_implant = ("nsdm", "psdm") if k.polarity == "n" else ("psdm", "nsdm")
+    sources = ["S"] if d.sources == "common" else ["SA", "SB"]
+    two = len(plans) == 2
+
+    # BUS STACK, TOP DOWN
+    if two:
+        nearest = ["DA", "DB", *sources]            # row 1, nearest first; row 2 the mirror
+        shared = [n for n in nearest if n == "S"]
+        stack = [(n, 0) for n in nearest if n not in shared] + [(n, None) for n in shared] + \
+                list(reversed([(swap_sides(n), 1) for n in nearest if n not in shared]))
+    else:
+        stack = [(n, 0) for n in [*sources, "DA", "DB"]]
+    # where a bus of row 1 meets one of row 2, the two rows' strips of one column
+    # end at neighbouring vias, so their met1 needs a wider step there
+    step = snap_up(max(BUS_PITCH, T.VIA1 + 2 * T.M1_ENC_VIA1_1D + T.M1_S))
+    centre, y = {}, -200
+    for i, key in enumerate(stack):
+        if i and {stack[i - 1][1], key[1]} == {0, 1}:
+            y -= step - BUS_PITCH
+        centre[key] = y
+        y -= BUS_PITCH
+    axis2 = centre[stack[0]] + centre[stack[-1]]     # twice the mirror line
+
+    def row_buses(r):
+        return {n: centre[(n, rr)] for (n, rr) in stack if rr in (r, None)}
+
+    # STRAPS
+    joined = ["GA", "GB"] + [n for n, rr in stack if rr == 0] if two else []
+    per_side = {side: [n for n in joined if n.endswith(side)] for side in "AB"}
+    margin = max((len(v) for v in per_side.values()), default=0) * STRAP_PITCH
+    row = Row(d, n, margin)
+    via2_x = {}
+    for side, nets in per_side.items():
+        for i, net in enumerate(nets):
+            left = T.EDGE_KEEPOUT + T.M3_ENC_VIA2 + i * STRAP_PITCH
+            via2_x[net] = left if side == "A" else row.cell_w - left - T.VIA2
+    reach = T.VIA2 // 2 + T.M2_ENC_VIA2_1D
+
+    def span(net, lo, hi):
+        if net in via2_x:
+            xc = via2_x[net] + T.VIA2 // 2
+            lo, hi = min(lo, xc - reach), max(hi, xc + reach)
+        return lo, hi
+
+    def R(name, a, b, c, e):
+        return rect(cell, name, a, b, c, e)
+
+    # ROWS
+    gate_span = {net: span(net, row.x0 + 15, row.x1 - 15) for net in ("GA", "GB")}
+    geo = [draw_row(cell, row, *plans[0], row_buses(0), gate_span, implant, tap_implant)]
+    t2 = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, axis2))
+    if two:
+        lower = cell.layout().create_cell(cell.name + "_row2")
+        mirrored = {net: axis2 - y for net, y in row_buses(1).items()}
+        g2 = draw_row(lower, row, *plans[1], mirrored, gate_span, implant, tap_implant)
+        cell.insert(kdb.CellInstArray(lower.cell_index(), t2))
+        cell.flatten(True)
+        geo.append({key: (t2 * v if isinstance(v, kdb.Box) else {n: t2 * b for n, b in v.items()})
+                    for key, v in g2.items()})
+
+    # SOURCE AND DRAIN BUSES
+    half = T.VIA1 // 2 + T.M2_ENC_VIA1_1D
+    bus = {}
+    for net, r in stack:
+        xs = [sx + T.LICON // 2 for rr, (_, row_strips) in enumerate(plans) if r in (rr, None)
+              for sx, nn in zip(row.strips, row_strips) if nn == net]
+        yc = centre[(net, r)]
+        lo, hi = span(net, min(xs) - half, max(xs) + half)
+        box = R("met2", lo, yc - BUS_H // 2, hi, yc + BUS_H // 2)
+        bus.setdefault(net, []).append(box)
+
+    # STRAPS BETWEEN THE ROWS
+    for net, x in via2_x.items():
+        boxes = [g["gate_bus"][net] for g in geo] if net in ("GA", "GB") else bus[net]
+        ys = [b.center().y for b in boxes]
+        for yc in ys:
+            R("via2", x, yc - T.VIA2 // 2, x + T.VIA2, yc + T.VIA2 // 2)
+        R("met3", x - T.M3_ENC_VIA2, min(ys) - T.VIA2 // 2 - T.M3_ENC_VIA2,
+          x + T.VIA2 + T.M3_ENC_VIA2, max(ys) + T.VIA2 // 2 + T.M3_ENC_VIA2)
+
+    # WELL AND BOUNDARY
+    bbox = cell.bbox()
+    if k.polarity == "p":
+        R("nwell", 0, bbox.bottom - T.NWELL_ENC_NTAP, row.cell_w, bbox.top + T.NWELL_ENC_NTAP)
+        bbox = cell.bbox()
+    boundary = R("boundary", 0, bbox.bottom, row.cell_w, bbox.top)
+    boxes = {**{net: b[0] for net, b in bus.items()}, **geo[0]["gate_bus"], "B": geo[0]["tap_met1"]}
+    t = kdb.Trans(kdb.Vector(0, -bbox.bottom))
+    cell.transform(t)
+    return {"boundary": t * boundary, **{name: t * b for name, b in boxes.items()}}
+
+
+PIN_LAYER = {"DA": "met2", "GA": "met2", "SA": "met2", "DB": "met2", "GB": "met2", "SB": "met2",
+             "S": "met2", "B": "met1"}
+
+
+def pair(d: PairDescription) -> Cell:
+    """The pair alone: ports DA GA DB GB S B, or DA GA SA DB GB SB B with split sources."""
+    layout, top = new_cell(d.name)
+    geo = draw_pair(top, d)
+    pins = [pin(top, n, PIN_LAYER[n], geo[n]) for n in d.ports + ["B"]]
+    net = spice.subckt(d.name, d.ports + ["B"], subckt_lines(d),
+                       comment=f"{d.name}: written from its description by dhalayoutkit")
+    return Cell(d.name, layout, top, net, pins)
+
+
+def pair_abutted(d: PairDescription) -> Cell:
+    """Two copies of the pair, boundary to boundary: each port with suffix 1 and 2, and B."""
+    name = d.name + "_abut"
+    layout, top, geo, shift = abut_twice(name, d, draw_pair)
+    pins = pair_pins(top, geo, shift, {n: PIN_LAYER[n] for n in d.ports}, body="B",
+                     suffixes=("1", "2"))
+    net = spice.subckt(name, [p.name for p in pins], subckt_lines(d, "1") + subckt_lines(d, "2"),
+                       comment=f"{name}: two {d.name} abutted, written from the description by dhalayoutkit")
+    return Cell(name, layout, top, net, pins)
+
+
+def matched(d: PairDescription, abutted: bool = False) -> list:
+    """The matched sets the geometry checks hold the cell to, by drain net."""
+    if abutted:
+        return [["DA1", "DB1"], ["DA2", "DB2"]]
+    return [["DA", "DB"]]

@@ -32,6 +32,7 @@ off: SIGNOFF OPEN means that everything still failing stands on a row of
 | part | cells | where |
 |---|---|---|
 | 1, device primitives | nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, cap_mim_m3_1, each at three sizes, alone and abutted to itself (30 cells), and six cells for the drawing options and the other resistor widths | `dhalayoutkit/devices/` (mos.py, res.py, mim.py), listed in `cells/primitives.py` and `signoff/primitives.toml` |
+| 2, matched pairs | interdigitated and common-centroid pairs of nfet_01v8_lvt and pfet_01v8_lvt, each with a common source and with a source each, at a small size and at the block's input size, alone and abutted to itself (32 cells) | `dhalayoutkit/composites/pairs.py`; own checks in `dhalayoutkit/checks/` |
 
 Views, each under `build/`: `make gds`, `make netlists` (SPICE from the
 description), `make lef` (from the layout) and `make pex` (Magic's RC netlists,
@@ -71,6 +72,64 @@ cells abutted keep capm.2b (1.2 um) between their plates.
 | res_xhigh_po, abutted | R0A R1A R0B R1B B |
 | cap_mim_m3_1, alone | TOP BOT |
 | cap_mim_m3_1, abutted | TOPA BOTA TOPB BOTB |
+| pair, common source | DA GA DB GB S B |
+| pair, a source each (`_split`) | DA GA SA DB GB SB B |
+| pair, abutted | each port of the pair with suffix 1, then 2, and B |
+
+## Matched pairs
+
+A pair is described by device, finger width, L, fingers of each device,
+pattern, dummies at each row end (2 by default) and source form. Each letter
+of the pattern is a unit of two fingers around its own drain, and the pattern
+repeats along the row until each device has its fingers. Every row runs as one
+continuous diffusion: end dummies with their gates on the body and their
+strips on the next source, and, with a source each, one off gate wherever SA
+meets SB. Every gate has its own poly contact, so L is at least 0.33 um. Above
+the diffusion are the gate buses (met2) and the body tap strap, which the
+dummies' gates reach on met1; below it are the source and drain buses.
+
+- The interdigitated pair is one row of ABBA then BAAB. Each device then has
+  one unit at a row end, where the outer source strip is shared with a dummy
+  and so carries half the current. A plain ABBA row gives both ends to A.
+  The first layout was drawn so, and ngspice on signoff's ff pair deck for
+  its extracted netlists, with today's sweep in place of a servo, read
+  -142 uV (nfet) and +454 uV (pfet) on the 1 um x 4 finger pairs. The signoff
+  run at ff gives 0.97 uV and -4.02 uV on today's 8 finger pairs.
+- The common-centroid pair is ABBA over BAAB. The second row is the first
+  mirrored under the bus stack. Each row reaches only its own drain buses
+  and the shared source bus in the middle, so the strips of the two rows in
+  one column never meet. Met3 straps past the row ends join the two rows'
+  other buses, those of A on the left and those of B on the right.
+
+The pair bench, `benches/pair.sp`, holds each common-source pair's drains at
+one level, feeds its tail with 20 uA, and sweeps the gate difference; vos is
+the difference at which the two drain currents are equal. A test with kit
+devices and a 10 Ohm resistor planted in one source holds it to the hand
+value I dR (1 + (gmbs + gds)/gm), about +117 uV at 10 uA.
+
+| row | limit | worst | where | run |
+|---|---|---|---|---|
+| pair_offset_interdigitated | -100 to 100 uV | -4.157 uV | ss, pfet_01v8_lvt_w1_l0p35_f8_interdigitated | `signoff run signoff/primitives.toml` |
+| pair_offset_common_centroid | -100 to 100 uV | -0.102 uV | ss, pfet_01v8_lvt_w10_l0p35_f40_common_centroid | `signoff run signoff/primitives.toml` |
+
+## Own geometry checks
+
+`python3 -m dhalayoutkit.checks build/checks/matched.json` reads each
+composite's GDS with `klayout.db`, extracts its transistors and nets from the
+geometry, and prints, for each matched set of the description, every device's
+gate centroid offset from the first (`centroid_dx_nm`, `centroid_dy_nm`) and
+the dummy gates at each end of each row (`dummies_left`, `dummies_right`). It
+imports nothing of the drawing code. `make checks` runs it on every composite
+against the limits (5 nm, one grid step, in each axis; one dummy at each end)
+and fails CI on a violation.
+
+signoff runs a command bench for one cell only, and requires the command to
+read that cell's extracted netlist. So the bench `geometry` holds the block's
+input pair, pfet_01v8_lvt_w10_l0p35_f40_common_centroid, to the project rows
+centroid_offset_x/y and row_dummies_left/right, and checks that the GDS has the
+extracted netlist's device count (88). The other composites are held by
+`make checks` alone. In `make checks` on this checkout every composite gave
+0.00 nm in both axes and 2 dummies at each row end.
 
 ## Value benches
 
