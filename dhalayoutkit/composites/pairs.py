@@ -4,8 +4,9 @@ import klayout.db as kdb
 
 from .. import tech
 from .. import netlist as spice
-from ..cell import Cell, Description, abut_twice, check_types, new_cell, size_tag
-from ..route import cut_starts, grow_to_area, pair_pins, pin, rect, snap_down, snap_up, tap_strap
+from ..cell import Cell, Description, abut_twice, check_types, new_cell
+from ..devices.mos import end_width, strip_contacts, strip_width
+from ..route import grow_to_area, pair_pins, pin, rect, snap_down, snap_up, tap_strap
 
 T = tech
 
@@ -169,14 +170,6 @@ def subckt_lines(d: PairDescription, suffix: str = "") -> list:
 
 
 # DRAWING
-def _strip_width() -> int:
-    return T.LICON_GATE_S + T.LICON + T.LICON_GATE_S
-
-
-def _end_width() -> int:
-    return max(T.DIFF_PAST_GATE, T.LICON_GATE_S + T.LICON + T.DIFF_ENC_LICON)
-
-
 # every bus is tall enough to land a via2
 BUS_H = T.VIA2 + 2 * (T.M2_ENC_VIA2 + 5)
 BUS_PITCH = BUS_H + T.M2_S
@@ -190,11 +183,11 @@ class Row:
     def __init__(self, d: PairDescription, n: int, margin: int = 0):
         self.gl = T.to_nm(d.l)
         self.wf = T.to_nm(d.w)
-        self.pitch = self.gl + _strip_width()
+        self.pitch = self.gl + strip_width()
         self.x0 = T.EDGE_KEEPOUT + margin
-        self.x1 = self.x0 + 2 * _end_width() + n * self.gl + (n - 1) * _strip_width()
+        self.x1 = self.x0 + 2 * end_width() + n * self.gl + (n - 1) * strip_width()
         self.cell_w = self.x1 + margin + T.EDGE_KEEPOUT
-        self.gates = [self.x0 + _end_width() + i * self.pitch for i in range(n)]
+        self.gates = [self.x0 + end_width() + i * self.pitch for i in range(n)]
         self.strips = [g - T.LICON_GATE_S - T.LICON for g in self.gates] + \
                       [self.gates[-1] + self.gl + T.LICON_GATE_S]
         self.pads = [snap_down(g + (self.gl - T.LICON) // 2) for g in self.gates]
@@ -216,25 +209,14 @@ def draw_row(cell: kdb.Cell, row: Row, gates: list, strips: list, bus_y: dict, g
     R("diff", row.x0, yd, row.x1, yt)
 
     # SOURCE AND DRAIN STRIPS
-    lic = cut_starts(yd + T.DIFF_ENC_LICON, yt - T.DIFF_ENC_LICON, T.LICON, T.LICON_S)
-    li_lo, li_hi = grow_to_area(lic[0] - T.LI_ENC_LICON_1D, lic[-1] + T.LICON + T.LI_ENC_LICON_1D,
-                                T.LI_W, T.LI_AREA)
-    mc = cut_starts(li_lo, li_hi, T.MCON, T.MCON_S)
-    m1_top = mc[-1] + T.MCON + T.M1_ENC_MCON_1D
+    m1_top, pc_y = strip_contacts(cell, row.strips, yd, yt)
     half = T.VIA1 // 2 + T.M1_ENC_VIA1
     for sx, net in zip(row.strips, strips):
-        for y in lic:
-            R("licon", sx, y, sx + T.LICON, y + T.LICON)
-        R("li", sx, li_lo, sx + T.LI_W, li_hi)
-        for y in mc:
-            R("mcon", sx, y, sx + T.MCON, y + T.MCON)
         xc, yc = sx + T.LICON // 2, bus_y[net]
         R("met1", xc - half, yc - T.VIA1 // 2 - T.M1_ENC_VIA1_1D, xc + half, m1_top)
         R("via1", xc - T.VIA1 // 2, yc - T.VIA1 // 2, xc + T.VIA1 // 2, yc + T.VIA1 // 2)
 
     # GATE CONTACTS
-    pc_y = snap_up(max(yt + T.PC_DIFF_S, li_hi + T.LI_S,
-                       m1_top + T.M1_S + T.M1_ENC_MCON) + 10)
     for g in row.gates:
         R("poly", g, yd - T.POLY_ENDCAP, g + row.gl, pc_y + T.LICON + T.POLY_ENC_LICON)
     R("npc", row.pads[0] - T.NPC_ENC_PC, pc_y - T.NPC_ENC_PC,
@@ -297,7 +279,7 @@ def draw_pair(cell: kdb.Cell, d: PairDescription) -> dict:
     plans = [plan_row(d, units) for units in d.rows]
     n = len(plans[0][0])
     if any(len(g) != n for g, _ in plans):
-        raise ValueError(f"pattern {d.pattern!r}: the rows need unequal gate counts")
+        raise ValueError(f"pattern {d.pattern!r}: the rows have unequal gate counts")
     implant, tap_implant = ("nsdm", "psdm") if k.polarity == "n" else ("psdm", "nsdm")
     sources = ["S"] if d.sources == "common" else ["SA", "SB"]
     two = len(plans) == 2

@@ -3,17 +3,39 @@ import klayout.db as kdb
 from .. import tech
 from .. import netlist as spice
 from ..cell import Cell, Description, abut_twice, new_cell
-from ..route import cut_row, cut_starts, grow_to_area, pair_pins, pin, rect, snap_down, snap_up
+from ..route import cut_starts, grow_to_area, pair_pins, pin, rect, snap_down, snap_up, tap_strap
 
 T = tech
 
 
-def _strip_width() -> int:
+def strip_width() -> int:
     return T.LICON_GATE_S + T.LICON + T.LICON_GATE_S
 
 
-def _end_width() -> int:
+def end_width() -> int:
     return max(T.DIFF_PAST_GATE, T.LICON_GATE_S + T.LICON + T.DIFF_ENC_LICON)
+
+
+def strip_contacts(cell: kdb.Cell, strips: list, yd: int, yt: int) -> tuple:
+    """The licon column, li and mcon column of each source/drain strip.
+
+    Returns the top the strips' met1 must reach over the mcons, and the lowest
+    y of a poly contact row above the diffusion.
+    """
+    lic = cut_starts(yd + T.DIFF_ENC_LICON, yt - T.DIFF_ENC_LICON, T.LICON, T.LICON_S)
+    li_lo, li_hi = grow_to_area(lic[0] - T.LI_ENC_LICON_1D, lic[-1] + T.LICON + T.LI_ENC_LICON_1D,
+                                T.LI_W, T.LI_AREA)
+    mc = cut_starts(li_lo, li_hi, T.MCON, T.MCON_S)
+    m1_top = mc[-1] + T.MCON + T.M1_ENC_MCON_1D
+    for sx in strips:
+        for y in lic:
+            rect(cell, "licon", sx, y, sx + T.LICON, y + T.LICON)
+        rect(cell, "li", sx, li_lo, sx + T.LI_W, li_hi)
+        for y in mc:
+            rect(cell, "mcon", sx, y, sx + T.MCON, y + T.MCON)
+    pc_y = snap_up(max(yt + T.PC_DIFF_S, li_hi + T.LI_S,
+                       m1_top + T.M1_S + T.M1_ENC_MCON) + 10)
+    return m1_top, pc_y
 
 
 def draw_mos(cell: kdb.Cell, d: Description) -> dict:
@@ -33,8 +55,8 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
     if wf + 1200 > T.LU_TAP_DIST:
         raise ValueError(f"{d.name}: a finger of {d.w} um puts the far diffusion edge past "
                          f"{T.um(T.LU_TAP_DIST):g} um from the one body tap (LU.2, LU.3)")
-    sd = _strip_width()
-    end = _end_width()
+    sd = strip_width()
+    end = end_width()
     pitch = gl + sd
     x0 = T.EDGE_KEEPOUT
     x1 = x0 + 2 * end + nf * gl + (nf - 1) * sd
@@ -51,23 +73,11 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
     other = {"S": "D", "D": "S"}
     term = [d.first_terminal if j % 2 == 0 else other[d.first_terminal] for j in range(nf + 1)]
 
-    # source/drain strips: licon column, li, mcon column, met1
-    lic = cut_starts(yd + T.DIFF_ENC_LICON, yt - T.DIFF_ENC_LICON, T.LICON, T.LICON_S)
-    li_lo, li_hi = grow_to_area(lic[0] - T.LI_ENC_LICON_1D, lic[-1] + T.LICON + T.LI_ENC_LICON_1D,
-                                T.LI_W, T.LI_AREA)
-    mc = cut_starts(li_lo, li_hi, T.MCON, T.MCON_S)
-    m1_top = mc[-1] + T.MCON + T.M1_ENC_MCON_1D
+    # SOURCE AND DRAIN STRIPS
+    m1_top, pc_y = strip_contacts(cell, strips, yd, yt)
     m1_half = T.VIA1 // 2 + T.M1_ENC_VIA1          # the strip carries a via1 at its bus
-    for sx in strips:
-        for y in lic:
-            R("licon", sx, y, sx + T.LICON, y + T.LICON)
-        R("li", sx, li_lo, sx + T.LI_W, li_hi)
-        for y in mc:
-            R("mcon", sx, y, sx + T.MCON, y + T.MCON)
 
     # GATE STRAP
-    pc_y = snap_up(max(yt + T.PC_DIFF_S, li_hi + T.LI_S,
-                       m1_top + T.M1_S + T.M1_ENC_MCON) + 10)
     pc_x = [snap_down(g + (gl - T.LICON) // 2) for g in gates]
 
     def gate_bar(y, with_met1):
@@ -118,16 +128,8 @@ def draw_mos(cell: kdb.Cell, d: Description) -> dict:
     # BODY TAP
     b_m1_top = m1_low - T.M1_S - 10
     cut_y = b_m1_top - T.M1_ENC_MCON - T.MCON
-    tap_lo, tap_hi = cut_y - T.TAP_ENC_LICON_SIDE, cut_y + T.LICON + T.TAP_ENC_LICON_SIDE
-    R("tap", x0, tap_lo, x1, tap_hi)
-    tx = cut_row(cell, "licon", x0 + T.TAP_ENC_LICON, x1 - T.TAP_ENC_LICON, cut_y, T.LICON, T.LICON_S)
-    tl_lo, tl_hi = grow_to_area(tx[0] - T.LI_ENC_LICON_1D, tx[-1] + T.LICON + T.LI_ENC_LICON_1D,
-                                T.LICON, T.LI_AREA)
-    R("li", tl_lo, cut_y, tl_hi, cut_y + T.LICON)
-    tm = cut_row(cell, "mcon", tl_lo, tl_hi, cut_y, T.MCON, T.MCON_S)
-    bm_lo, bm_hi = grow_to_area(tm[0] - T.M1_ENC_MCON_1D, tm[-1] + T.MCON + T.M1_ENC_MCON_1D,
-                                b_m1_top - (cut_y - T.M1_ENC_MCON), T.M1_AREA)
-    b_box = R("met1", bm_lo, cut_y - T.M1_ENC_MCON, bm_hi, b_m1_top)
+    tap, b_box = tap_strap(cell, x0, x1, cut_y)
+    tap_lo, tap_hi = tap.bottom, tap.top
 
     # IMPLANTS, MARKERS, WELLS
     dev_imp, tap_imp = ("nsdm", "psdm") if k.polarity == "n" else ("psdm", "nsdm")
