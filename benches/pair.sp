@@ -206,6 +206,78 @@ ega24 ga24 gb24 dif 0 1
 bd24 d24 0 v = 1e6 * (i(vda24) - i(vdb24))
 it24 vdd s24 20u
 
+* NFET_01V8_LVT_W1_L0P5_F8_INTERDIGITATED_PTAP
+xp25 da25 ga25 db25 gb25 s25 0 nfet_01v8_lvt_w1_l0p5_f8_interdigitated_ptap
+vda25 da25 dn 0
+vdb25 db25 dn 0
+vgb25 gb25 cm 0
+ega25 ga25 gb25 dif 0 1
+bd25 d25 0 v = 1e6 * (i(vda25) - i(vdb25))
+it25 s25 0 20u
+
+* NFET_01V8_LVT_W1_L0P5_F8_INTERDIGITATED_PTAP_ABUT
+xp26 da26 ga26 db26 gb26 s26 da27 ga27 db27 gb27 s27 0 nfet_01v8_lvt_w1_l0p5_f8_interdigitated_ptap_abut
+vda26 da26 dn 0
+vdb26 db26 dn 0
+vgb26 gb26 cm 0
+ega26 ga26 gb26 dif 0 1
+bd26 d26 0 v = 1e6 * (i(vda26) - i(vdb26))
+it26 s26 0 20u
+vda27 da27 dn 0
+vdb27 db27 dn 0
+vgb27 gb27 cm 0
+ega27 ga27 gb27 dif 0 1
+bd27 d27 0 v = 1e6 * (i(vda27) - i(vdb27))
+it27 s27 0 20u
+
+* NFET_01V8_LVT_W10_L0P35_F40_COMMON_CENTROID_PTAP
+xp28 da28 ga28 db28 gb28 s28 0 nfet_01v8_lvt_w10_l0p35_f40_common_centroid_ptap
+vda28 da28 dn 0
+vdb28 db28 dn 0
+vgb28 gb28 cm 0
+ega28 ga28 gb28 dif 0 1
+bd28 d28 0 v = 1e6 * (i(vda28) - i(vdb28))
+it28 s28 0 20u
+
+* NFET_01V8_LVT_W10_L0P35_F40_COMMON_CENTROID_PTAP_ABUT
+xp29 da29 ga29 db29 gb29 s29 da30 ga30 db30 gb30 s30 0 nfet_01v8_lvt_w10_l0p35_f40_common_centroid_ptap_abut
+vda29 da29 dn 0
+vdb29 db29 dn 0
+vgb29 gb29 cm 0
+ega29 ga29 gb29 dif 0 1
+bd29 d29 0 v = 1e6 * (i(vda29) - i(vdb29))
+it29 s29 0 20u
+vda30 da30 dn 0
+vdb30 db30 dn 0
+vgb30 gb30 cm 0
+ega30 ga30 gb30 dif 0 1
+bd30 d30 0 v = 1e6 * (i(vda30) - i(vdb30))
+it30 s30 0 20u
+
+* PFET_01V8_LVT_W1_L0P35_F8_INTERDIGITATED_NWELL
+xp31 da31 ga31 db31 gb31 s31 vdd pfet_01v8_lvt_w1_l0p35_f8_interdigitated_nwell
+vda31 da31 dp 0
+vdb31 db31 dp 0
+vgb31 gb31 cm 0
+ega31 ga31 gb31 dif 0 1
+bd31 d31 0 v = 1e6 * (i(vda31) - i(vdb31))
+it31 vdd s31 20u
+
+* PFET_01V8_LVT_W1_L0P35_F8_INTERDIGITATED_NWELL_ABUT
+xp32 da32 ga32 db32 gb32 s32 da33 ga33 db33 gb33 s33 vdd pfet_01v8_lvt_w1_l0p35_f8_interdigitated_nwell_abut
+vda32 da32 dp 0
+vdb32 db32 dp 0
+vgb32 gb32 cm 0
+ega32 ga32 gb32 dif 0 1
+bd32 d32 0 v = 1e6 * (i(vda32) - i(vdb32))
+it32 vdd s32 20u
+vda33 da33 dp 0
+vdb33 db33 dp 0
+vgb33 gb33 cm 0
+ega33 ga33 gb33 dif 0 1
+bd33 d33 0 v = 1e6 * (i(vda33) - i(vdb33))
+it33 vdd s33 20u
+
 .control
 set num_threads=1
 set numdgt=9
@@ -234,6 +306,15 @@ meas dc vos21 find v(dif) when v(d21)=0
 meas dc vos22 find v(dif) when v(d22)=0
 meas dc vos23 find v(dif) when v(d23)=0
 meas dc vos24 find v(dif) when v(d24)=0
+meas dc vos25 find v(dif) when v(d25)=0
+meas dc vos26 find v(dif) when v(d26)=0
+meas dc vos27 find v(dif) when v(d27)=0
+meas dc vos28 find v(dif) when v(d28)=0
+meas dc vos29 find v(dif) when v(d29)=0
+meas dc vos30 find v(dif) when v(d30)=0
+meas dc vos31 find v(dif) when v(d31)=0
+meas dc vos32 find v(dif) when v(d32)=0
+meas dc vos33 find v(dif) when v(d33)=0
 let vos_id_uv = 1e6 * vos1
 print vos_id_uv
 let vos_id_uv = 1e6 * vos2
@@ -282,5 +363,23 @@ let vos_cc_uv = 1e6 * vos23
 print vos_cc_uv
 let vos_cc_uv = 1e6 * vos24
 print vos_cc_uv
+let vos_id_uv = 1e6 * vos25
+print vos_id_uv
+let vos_id_uv = 1e6 * vos26
+print vos_id_uv
+let vos_id_uv = 1e6 * vos27
+print vos_id_uv
+let vos_cc_uv = 1e6 * vos28
+print vos_cc_uv
+let vos_cc_uv = 1e6 * vos29
+print vos_cc_uv
+let vos_cc_uv = 1e6 * vos30
+print vos_cc_uv
+let vos_id_uv = 1e6 * vos31
+print vos_id_uv
+let vos_id_uv = 1e6 * vos32
+print vos_id_uv
+let vos_id_uv = 1e6 * vos33
+print vos_id_uv
 .endc
 .end

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from dhalayoutkit import Description
+from dhalayoutkit import tech as T
 from dhalayoutkit.composites.pairs import PairDescription, matched, pair, pair_abutted
 from dhalayoutkit.devices.mim import mim, mim_abutted
 from dhalayoutkit.devices.mos import mos, mos_abutted
@@ -63,9 +64,19 @@ PAIR_SIZES = [
 ]
 
 
+# pairs in their guard rings: the n side in a p-tap ring, the p side in an
+# n-well ring, and the block's input pair also in an outer p-tap ring
+RINGED_PAIRS = [
+    PairDescription("nfet_01v8_lvt", 1, 0.5, 8, ring="ptap"),
+    PairDescription("nfet_01v8_lvt", 10, 0.35, 40, "ABBA/BAAB", ring="ptap"),
+    PairDescription("pfet_01v8_lvt", 1, 0.35, 8, ring="nwell"),
+    PairDescription("pfet_01v8_lvt", 10, 0.35, 40, "ABBA/BAAB", sources="split", ring="nwell+ptap"),
+]
+
+
 def pair_descriptions() -> list:
     return [PairDescription(dev, w, l, f, pattern, sources=sources)
-            for sources in ("common", "split") for dev, w, l, f, pattern in PAIR_SIZES]
+            for sources in ("common", "split") for dev, w, l, f, pattern in PAIR_SIZES] + RINGED_PAIRS
 
 
 def descriptions() -> list:
@@ -88,11 +99,15 @@ def cells() -> list:
 
 
 def matched_sets() -> dict:
-    """What the geometry checks hold each composite to: its matched sets and its GDS."""
+    """What the geometry checks hold each composite to: its GDS, matched sets and rings."""
     found = []
     for d in pair_descriptions():
+        rings = [{"kind": kind, "pitch_nm": T.to_nm(d.ring_pitch)} for kind in d.ring_kinds]
         for name, abutted in ((d.name, False), (d.name + "_abut", True)):
-            found.append({"cell": name, "gds": f"build/gds/{name}.gds", "matched": matched(d, abutted)})
+            entry = {"cell": name, "gds": f"build/gds/{name}.gds", "matched": matched(d, abutted)}
+            if rings:
+                entry["rings"] = rings
+            found.append(entry)
     return {"cells": found}
 
 

@@ -121,6 +121,7 @@ NWELL_W = 840           # nwell.1
 NWELL_S = 1270          # nwell.2a
 NWELL_ENC_PDIFF = 180   # difftap.8
 NWELL_ENC_NTAP = 180    # difftap.10
+PTAP_NWELL_S = 130      # difftap.11, p-tap to n-well
 LVTN_ENC_GATE = 180     # lvtn.4b
 LVTN_W = 380            # lvtn.1a
 HVI_ENC_DIFF = 330      # as Magic's difftap.17/19 asks of an n-well around MV diffusion

@@ -16,8 +16,8 @@ FIGURE = re.compile(rf"^(vos_id_uv|vos_cc_uv) = ({NUMBER})$")
 PROBE = re.compile(rf"^(gm|gmbs|gds|vds|vdsat)_(\d+) = ({NUMBER})$")
 DUT = re.compile(r"^xp(\d+) (.+) (\S+)$", re.M)
 PAIR = re.compile(r"(?P<device>[np]fet_01v8_lvt)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_f(?P<fingers>\d+)"
-                  r"_(?P<form>interdigitated|common_centroid)(?P<abut>_abut)?")
-COMMON_SOURCE = re.compile(r"_(interdigitated|common_centroid)(_abut)?$")
+                  r"_(?P<form>interdigitated|common_centroid)(?P<ring>_ptap|_nwell)?(?P<abut>_abut)?")
+COMMON_SOURCE = re.compile(r"_(interdigitated|common_centroid)(_ptap|_nwell)?(_abut)?$")
 FIGURE_NAME = {"interdigitated": "vos_id_uv", "common_centroid": "vos_cc_uv"}
 PORTS = ("DA", "GA", "DB", "GB", "S")
 
@@ -181,7 +181,8 @@ def test_one_planted_source_resistor_reads_its_hand_calculation_and_every_other_
 
 def test_every_pair_reads_its_own_planted_resistor_with_its_own_sign(tmp_path):
     # Pair k gets k Ohm, in A's source when k is odd and in B's when even. The 2 uV
-    # allowed covers the hand calculation's second-order term, 0.2 uV at 24 Ohm.
+    # allowed covers the hand calculation's second-order term, which grows as the
+    # square of the resistor: 0.2 uV at 24 Ohm, so about 0.4 uV at 33 Ohm.
     deck = DECK.read_text()
     listed = pairs(deck)
     planted = {pair.number: ("A" if pair.number % 2 else "B", float(pair.number)) for pair in listed}

@@ -4,9 +4,10 @@ import klayout.db as kdb
 
 from .. import tech
 from .. import netlist as spice
-from ..cell import Cell, Description, abut_twice, check_types, new_cell
+from ..cell import Cell, Description, abut_twice, check_types, new_cell, size_tag
 from ..devices.mos import end_width, strip_contacts, strip_width
 from ..route import grow_to_area, pair_pins, pin, rect, snap_down, snap_up, tap_strap
+from .rings import RING_NAMES, RING_PITCH, check_pitch, surround
 
 T = tech
 
@@ -18,6 +19,8 @@ PAIR_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 DEFAULT_PATTERN = {1: "ABBABAAB", 2: "ABBA/BAAB"}
 DEFAULT_DUMMIES = 2
 DUMMY = "B"                     # the net of every dummy gate: off, tied to the body
+# an n-well ring is the pfets' body; a p-tap ring round it stands in the substrate
+RINGS = {"n": ("", "ptap"), "p": ("", "nwell", "nwell+ptap")}
 
 
 @dataclass(frozen=True)
@@ -32,10 +35,13 @@ class PairDescription:
     pattern: str = DEFAULT_PATTERN[1]
     dummies: int = DEFAULT_DUMMIES  # dummy fingers at each end of each row
     sources: str = "common"         # "common" (differential pair) or "split" (SA and SB)
+    ring: str = ""                  # guard rings, inside out: "", "ptap", "nwell" or "nwell+ptap"
+    ring_pitch: float = RING_PITCH  # licon pitch along each ring, um
     kit: str = tech.KIT
 
     def __post_init__(self):
-        check_types(self, ("w", "l"), ("fingers", "dummies"), ("device", "pattern", "sources", "kit"))
+        check_types(self, ("w", "l", "ring_pitch"), ("fingers", "dummies"),
+                    ("device", "pattern", "sources", "ring", "kit"))
         if self.device not in PAIR_DEVICES:
             raise ValueError(f"a pair is drawn of {' or '.join(PAIR_DEVICES)}, not {self.device!r}")
         self.unit                                   # the device's own size limits
@@ -54,6 +60,11 @@ class PairDescription:
             raise ValueError(f"pattern {self.pattern!r}: one or two rows, not {len(rows)}")
         if len({len(r) for r in rows}) != 1:
             raise ValueError(f"pattern {self.pattern!r}: the rows are not of one length")
+        rings = RINGS[self.unit.kind.polarity]
+        if self.ring not in rings:
+            raise ValueError(f"{self.device}: ring must be one of {', '.join(map(repr, rings))}, "
+                             f"not {self.ring!r}")
+        check_pitch(self.ring_pitch)
         a, b = self.pattern.count("A"), self.pattern.count("B")
         if a != b:
             raise ValueError(f"pattern {self.pattern!r} has {a} A units and {b} B units")
@@ -83,6 +94,10 @@ class PairDescription:
             name += f"_d{self.dummies}"
         if self.sources == "split":
             name += "_split"
+        if self.ring:
+            name += "_" + self.ring.replace("+", "_")
+            if self.ring_pitch != RING_PITCH:
+                name += f"_pitch{size_tag(self.ring_pitch)}"
         return name
 
     @property
@@ -90,6 +105,15 @@ class PairDescription:
         if self.sources == "common":
             return ["DA", "GA", "DB", "GB", "S"]
         return ["DA", "GA", "SA", "DB", "GB", "SB"]
+
+    @property
+    def bodies(self) -> list:
+        """B, the body and the inner ring; SUB, an outer p-tap ring round an n-well ring."""
+        return ["B", "SUB"] if self.ring == "nwell+ptap" else ["B"]
+
+    @property
+    def ring_kinds(self) -> tuple:
+        return RING_NAMES[self.ring]
 
     def source(self, unit: str) -> str:
         return "S" if self.sources == "common" else "S" + unit
@@ -360,28 +384,56 @@ def draw_pair(cell: kdb.Cell, d: PairDescription) -> dict:
         R("met3", x - T.M3_ENC_VIA2, min(ys) - T.VIA2 // 2 - T.M3_ENC_VIA2,
           x + T.VIA2 + T.M3_ENC_VIA2, max(ys) + T.VIA2 // 2 + T.M3_ENC_VIA2)
 
-    # WELL AND BOUNDARY
+    # WELL
     bbox = cell.bbox()
     if k.polarity == "p":
         R("nwell", 0, bbox.bottom - T.NWELL_ENC_NTAP, row.cell_w, bbox.top + T.NWELL_ENC_NTAP)
         bbox = cell.bbox()
-    boundary = R("boundary", 0, bbox.bottom, row.cell_w, bbox.top)
+    boundary = kdb.Box(0, bbox.bottom, row.cell_w, bbox.top)
     boxes = {**{net: b[0] for net, b in bus.items()}, **geo[0]["gate_bus"], "B": geo[0]["tap_met1"]}
-    t = kdb.Trans(kdb.Vector(0, -bbox.bottom))
+
+    # GUARD RINGS
+    if d.ring:
+        rings = guard(cell, d)
+        inner = rings[0]["inner_met1"]
+        for g in geo:
+            strap = g["tap_met1"]
+            R("met1", inner.left, strap.bottom, strap.left, strap.top)
+            R("met1", strap.right, strap.bottom, inner.right, strap.top)
+        boundary = rings[-1]["outline"]
+        boxes.update(zip(d.bodies, (r["met1"]["top"] for r in rings)))
+
+    R("boundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
+    t = kdb.Trans(kdb.Vector(-boundary.left, -boundary.bottom))
     cell.transform(t)
     return {"boundary": t * boundary, **{name: t * b for name, b in boxes.items()}}
 
 
+def guard(cell: kdb.Cell, d: PairDescription) -> list:
+    """The rings of `d` round everything drawn so far; the first ring's implant
+    reaches in to the pair's own implants."""
+    layout = cell.layout()
+
+    def extent(names):
+        box = kdb.Box()
+        for name in names:
+            box += cell.bbox(layout.layer(*T.layer(name)))
+        return box
+
+    drawn = [name for name in T.LAYERS if name not in ("nwell", "boundary")]
+    return surround(cell, d.ring_kinds, T.to_nm(d.ring_pitch), extent(drawn), extent(("nsdm", "psdm")))
+
+
 PIN_LAYER = {"DA": "met2", "GA": "met2", "SA": "met2", "DB": "met2", "GB": "met2", "SB": "met2",
-             "S": "met2", "B": "met1"}
+             "S": "met2", "B": "met1", "SUB": "met1"}
 
 
 def pair(d: PairDescription) -> Cell:
     """The pair alone: ports DA GA DB GB S B, or DA GA SA DB GB SB B with split sources."""
     layout, top = new_cell(d.name)
     geo = draw_pair(top, d)
-    pins = [pin(top, n, PIN_LAYER[n], geo[n]) for n in d.ports + ["B"]]
-    net = spice.subckt(d.name, d.ports + ["B"], subckt_lines(d),
+    pins = [pin(top, n, PIN_LAYER[n], geo[n]) for n in d.ports + d.bodies]
+    net = spice.subckt(d.name, d.ports + d.bodies, subckt_lines(d),
                        comment=f"{d.name}: written from its description by dhalayoutkit")
     return Cell(d.name, layout, top, net, pins)
 
@@ -390,11 +442,24 @@ def pair_abutted(d: PairDescription) -> Cell:
     """Two copies of the pair, boundary to boundary: each port with suffix 1 and 2, and B."""
     name = d.name + "_abut"
     layout, top, geo, shift = abut_twice(name, d, draw_pair)
-    pins = pair_pins(top, geo, shift, {n: PIN_LAYER[n] for n in d.ports}, body="B",
+    pins = pair_pins(top, geo, shift, {n: PIN_LAYER[n] for n in d.ports}, body=d.bodies[-1],
                      suffixes=("1", "2"))
+    if len(d.bodies) == 2:
+        # the inner rings' link crosses the outer rings' sides, so it runs in met2
+        pins.insert(-1, pin(top, "B", "met2", met2_link(top, geo["B"], shift * geo["B"])))
     net = spice.subckt(name, [p.name for p in pins], subckt_lines(d, "1") + subckt_lines(d, "2"),
                        comment=f"{name}: two {d.name} abutted, written from the description by dhalayoutkit")
     return Cell(name, layout, top, net, pins)
+
+
+def met2_link(cell: kdb.Cell, a: kdb.Box, b: kdb.Box) -> kdb.Box:
+    """A met2 bar from the right end of met1 strap a to the left end of b, a via1 at each."""
+    yc = a.center().y
+    xs = (a.right - T.M1_ENC_VIA1_1D - T.VIA1, b.left + T.M1_ENC_VIA1_1D)
+    for x in xs:
+        rect(cell, "via1", x, yc - T.VIA1 // 2, x + T.VIA1, yc + T.VIA1 // 2)
+    reach = T.VIA1 // 2 + T.M2_ENC_VIA1_1D
+    return rect(cell, "met2", xs[0] - T.M2_ENC_VIA1_1D, yc - reach, xs[1] + T.VIA1 + T.M2_ENC_VIA1_1D, yc + reach)
 
 
 def matched(d: PairDescription, abutted: bool = False) -> list:

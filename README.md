@@ -33,6 +33,7 @@ off: SIGNOFF OPEN means that everything still failing stands on a row of
 |---|---|---|
 | 1, device primitives | nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, cap_mim_m3_1, each at three sizes, alone and abutted to itself (30 cells), and six cells for the drawing options and the other resistor widths | `dhalayoutkit/devices/` (mos.py, res.py, mim.py), listed in `cells/primitives.py` and `signoff/primitives.toml` |
 | 2, matched pairs | interdigitated and common-centroid pairs of nfet_01v8_lvt and pfet_01v8_lvt, each with a common source and with a source each, at a small size and at the block's input size, alone and abutted to itself (32 cells) | `dhalayoutkit/composites/pairs.py`; own checks in `dhalayoutkit/checks/` |
+| 2, guard rings | p-tap rings round nfet_01v8_lvt pairs, n-well rings round pfet_01v8_lvt pairs, and the block's input pair in an n-well ring inside a p-tap ring, alone and abutted to itself (8 cells) | `dhalayoutkit/composites/rings.py`, drawn round a pair by `pairs.py`; own check `dhalayoutkit/checks/rings.py` |
 
 Views, each under `build/`: `make gds`, `make netlists` (SPICE from the
 description), `make lef` (from the layout) and `make pex` (Magic's RC netlists,
@@ -75,6 +76,7 @@ cells abutted keep capm.2b (1.2 um) between their plates.
 | pair, common source | DA GA DB GB S B |
 | pair, a source each (`_split`) | DA GA SA DB GB SB B |
 | pair, abutted | each port of the pair with suffix 1, then 2, and B |
+| pair in an n-well ring and a p-tap ring (`_nwell_ptap`) | the pair's ports, B (the n-well ring) and SUB (the p-tap ring) |
 
 ## Matched pairs
 
@@ -112,24 +114,77 @@ value I dR (1 + (gmbs + gds)/gm), about +117 uV at 10 uA.
 | pair_offset_interdigitated | -100 to 100 uV | -4.157 uV | ss, pfet_01v8_lvt_w1_l0p35_f8_interdigitated | `signoff run signoff/primitives.toml` |
 | pair_offset_common_centroid | -100 to 100 uV | -0.102 uV | ss, pfet_01v8_lvt_w10_l0p35_f40_common_centroid | `signoff run signoff/primitives.toml` |
 
+## Guard rings
+
+A pair takes its rings from the description's `ring` field: `ptap` round an
+nfet_01v8_lvt pair, `nwell` round a pfet_01v8_lvt pair, or `nwell+ptap`, an
+n-well ring inside a p-tap ring, as the block's input pair is drawn. The
+inner ring is the pair's body net B; an outer p-tap ring is the port SUB.
+Each ring is a closed band of tap (0.41 um), li (0.33 um) and met1 (0.29 um)
+with a licon and an mcon at every contact pitch along the loop (0.5 um by
+default, `ring_pitch`), one at each corner. The ring's sides are widened to
+whole pitches, so every pair of neighbouring cuts is exactly one pitch apart.
+
+- The tap clears everything the pair draws by 0.15 um and its implants by
+  0.275 um, and the ring's implant reaches in to the pair's, leaving no sliver
+  between them. An outer p-tap ring keeps difftap.11 (0.13 um) from the n-well.
+- The pair's own tap straps stay, and run out in met1 to the ring at both
+  ends, so the body is joined in metal in both rows of a common-centroid pair.
+- The boundary lies 0.15 um (p-tap) or 0.18 um (n-well) beyond the outer tap,
+  so two ringed cells abutted keep difftap.3 and their implants and wells meet.
+  Abutted, the outer rings are linked in met1 along the top; the inner n-well
+  rings of the input pair are linked in met2 over the p-tap rings.
+
+The ringed cells add the pair bench's rows three more common-source pairs,
+alone and abutted (the input pair has a source each, which the bench does not
+take). At ss they read 0.975 uV (nfet, interdigitated, p-tap ring), 0.024 uV
+(nfet, common centroid, p-tap ring) and -4.157 uV (pfet, interdigitated,
+n-well ring), the same as the unringed pairs of equal size.
+
 ## Own geometry checks
 
 `python3 -m dhalayoutkit.checks build/checks/matched.json` reads each
-composite's GDS with `klayout.db`, extracts its transistors and nets from the
-geometry, and prints, for each matched set of the description, every device's
-gate centroid offset from the first (`centroid_dx_nm`, `centroid_dy_nm`) and
-the dummy gates at each end of each row (`dummies_left`, `dummies_right`). It
-imports nothing of the drawing code. `make checks` runs it on every composite
-against the limits (5 nm, one grid step, in each axis; one dummy at each end)
-and fails CI on a violation.
+composite's GDS with `klayout.db` and judges it against its description. It
+imports nothing of the drawing code.
 
-signoff runs a command bench for one cell only, and requires the command to
-read that cell's extracted netlist. So the bench `geometry` holds the block's
-input pair, pfet_01v8_lvt_w10_l0p35_f40_common_centroid, to the project rows
-centroid_offset_x/y and row_dummies_left/right, and checks that the GDS has the
-extracted netlist's device count (88). The other composites are held by
-`make checks` alone. In `make checks` on this checkout every composite gave
-0.00 nm in both axes and 2 dummies at each row end.
+- Matched sets: it extracts the transistors and nets from the geometry and
+  prints, for each set, every device's gate centroid offset from the first
+  (`centroid_dx_nm`, `centroid_dy_nm`) and the dummy gates at each end of each
+  row (`dummies_left`, `dummies_right`).
+- Rings: for each ring of the description (kind and pitch), the tap of that
+  kind must form a closed loop with every gate of the cell inside it
+  (`ring_tap_closed`), li and met1 over the tap must close round it as well
+  (`ring_strap_closed`), and no two neighbouring licon cuts may lie further
+  apart along the loop, corners included, than the pitch plus one grid step
+  (`ring_pitch_margin_nm`, that bound less the widest gap). RC extraction
+  cannot see an open ring, so only this check holds it.
+
+`make checks` runs it with `--judge` on every composite (5 nm in each axis,
+one dummy at each row end, closed rings, a margin of at least 0 nm) and fails
+CI on a violation. signoff's bench `geometry` runs it with `--netlist
+$SIGNOFF_NETLIST --all`. A command bench must name one cell and read its
+netlist, so it names the input pair and holds that GDS to the extracted
+netlist's device count (108 gates). `--all` then prints the figures of all 40
+composites, and the project rows centroid_offset_x/y, row_dummies_left/right,
+ring_tap_closed, ring_strap_closed and ring_contact_pitch judge every one.
+
+| row | limit | result, every composite | run |
+|---|---|---|---|
+| centroid_offset_x, centroid_offset_y | -5 to 5 nm | 0 nm | `signoff run signoff/primitives.toml` |
+| row_dummies_left, row_dummies_right | at least 1 | 2 | `signoff run signoff/primitives.toml` |
+| ring_tap_closed | at least 1 | 1, each of the 10 rings listed for the 8 ringed cells (15 loops) | `signoff run signoff/primitives.toml` |
+| ring_strap_closed | at least 1 | 1 | `signoff run signoff/primitives.toml` |
+| ring_contact_pitch | at least 0 nm | 5 nm (widest gap 500 nm against 500 + 5) | `signoff run signoff/primitives.toml` |
+
+## Faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of
+the project; it must turn a passing item into a failing one.
+
+| fault | what the patch does | must fail | caught by, in `signoff run signoff/primitives.toml` |
+|---|---|---|---|
+| ring_gap | cuts a 50 nm gap in the tap of the input pair's n-well ring, li and met1 left whole | ring_tap_closed | ring_tap_closed = 0 at every corner |
+| tap_spacing | draws every ring's tap 50 nm nearer the cell it guards | drc | difftap.3 in the input pair, its n-well ring's tap 0.245 um from the pair's taps |
 
 ## Value benches
 
