@@ -125,9 +125,11 @@ with a licon and an mcon at every contact pitch along the loop (0.5 um by
 default, `ring_pitch`), one at each corner. The ring's sides are widened to
 whole pitches, so every pair of neighbouring cuts is exactly one pitch apart.
 
-- The tap clears everything the pair draws by 0.15 um and its implants by
-  0.275 um, and the ring's implant reaches in to the pair's, leaving no sliver
-  between them. An outer p-tap ring keeps difftap.11 (0.13 um) from the n-well.
+- The tap clears everything the pair draws, its implants included, by at
+  least 0.15 um, so the pair's taps and diffusion, 0.125 um inside their
+  implants, lie at least 0.275 um from it. The ring's implant reaches in to the
+  pair's, leaving no sliver between them. An outer p-tap ring keeps
+  difftap.11 (0.13 um) from the n-well.
 - The pair's own tap straps stay, and run out in met1 to the ring at both
   ends, so the body is joined in metal in both rows of a common-centroid pair.
 - The boundary lies 0.15 um (p-tap) or 0.18 um (n-well) beyond the outer tap,
@@ -135,11 +137,12 @@ whole pitches, so every pair of neighbouring cuts is exactly one pitch apart.
   Abutted, the outer rings are linked in met1 along the top; the inner n-well
   rings of the input pair are linked in met2 over the p-tap rings.
 
-The ringed cells add the pair bench's rows three more common-source pairs,
-alone and abutted (the input pair has a source each, which the bench does not
-take). At ss they read 0.975 uV (nfet, interdigitated, p-tap ring), 0.024 uV
-(nfet, common centroid, p-tap ring) and -4.157 uV (pfet, interdigitated,
-n-well ring), the same as the unringed pairs of equal size.
+The pair bench also takes the three ringed pairs with a common source, alone
+and abutted. The input pair has a source each, which the bench does not take.
+In `signoff run signoff/primitives.toml` at ss they read 0.975 uV (nfet,
+interdigitated, p-tap ring), 0.024 uV (nfet, common centroid, p-tap ring) and
+-4.157 uV (pfet, interdigitated, n-well ring), the same as the unringed pairs
+of equal size.
 
 ## Own geometry checks
 
@@ -184,7 +187,12 @@ the project; it must turn a passing item into a failing one.
 | fault | what the patch does | must fail | caught by, in `signoff run signoff/primitives.toml` |
 |---|---|---|---|
 | ring_gap | cuts a 50 nm gap in the tap of the input pair's n-well ring, li and met1 left whole | ring_tap_closed | ring_tap_closed = 0 at every corner |
-| tap_spacing | draws every ring's tap 50 nm nearer the cell it guards | drc | difftap.3 in the input pair, its n-well ring's tap 0.245 um from the pair's taps |
+| tap_spacing | draws every ring's tap 50 nm nearer the cell it guards | drc | difftap.3 in the input pair, in KLayout and Magic |
+
+With the tap_spacing patch, the input pair's n-well ring lies 0.245 um from
+the pair's own taps (0.495 um without it), as a `klayout.db` separation check
+on the two GDS files measured. The other ringed cells stay clean under it,
+because widening their sides to whole pitches left more than 0.27 um.
 
 ## Value benches
 
