@@ -29,16 +29,23 @@ def load_spec(path: str) -> list:
         if not (isinstance(entry, dict)
                 and isinstance(entry.get("cell"), str) and isinstance(entry.get("gds"), str)
                 and isinstance(entry.get("matched"), list)
-                and all(isinstance(nets, list) and all(isinstance(n, str) for n in nets)
-                        for nets in entry["matched"])):
+                and all(well_formed(members) for members in entry["matched"])):
             raise CheckError(f"spec file {path}: entry {position} needs a cell name, "
-                             "a gds path and a list of matched sets of net names")
+                             "a gds path and a list of matched sets, each a list of net names "
+                             'or {"nets": [net names], "gate": net name}')
         entry.setdefault("rings", [])
         check_rings(f"spec file {path}: cell {entry['cell']}", entry["rings"])
         if not entry["matched"] and not entry["rings"]:
             raise CheckError(f"spec file {path}: cell {entry['cell']} lists no matched set "
                              "and no ring")
     return cells
+
+
+def well_formed(members) -> bool:
+    if isinstance(members, dict):
+        return (set(members) == {"nets", "gate"} and isinstance(members["gate"], str)
+                and well_formed(members["nets"]))
+    return isinstance(members, list) and all(isinstance(net, str) for net in members)
 
 
 def check_rings(where: str, listed) -> None:
@@ -76,8 +83,8 @@ def measure(entry: dict, mos_count=None) -> tuple:
     offsets, found, guards = [], [], []
     if entry["matched"] or mos_count is not None:
         extraction = extract(entry["gds"], entry["cell"])
-        if mos_count is not None and mos_count != len(extraction.devices):
-            raise CheckError(f"{extraction.where()}: {len(extraction.devices)} devices in the GDS, "
+        if mos_count is not None and mos_count != len(extraction.mos):
+            raise CheckError(f"{extraction.where()}: {len(extraction.mos)} devices in the GDS, "
                              f"but {mos_count} in the extracted netlist")
         if entry["matched"]:
             offsets = centroid.offsets(extraction, entry["matched"])
@@ -128,8 +135,9 @@ def report(entry: dict, offsets: list, found: list, guards: list, judge: bool) -
         print(f"centroid_dy_nm = {number(offset.dy)}")
     for index, row in enumerate(found, 1):
         box = row.box
-        print(f"# row {index}: diffusion {box.left},{box.bottom} to {box.right},{box.top} nm, "
-              f"{len(row.gates)} gates along {row.axis}")
+        kind = "gates" if row.layer == "diffusion" else "bodies"
+        print(f"# row {index}: {row.layer} {box.left},{box.bottom} to {box.right},{box.top} nm, "
+              f"{len(row.gates)} {kind} along {row.axis}")
         print(f"dummies_left = {row.left}")
         print(f"dummies_right = {row.right}")
     for ring in guards:

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from dhalayoutkit import tech
-from dhalayoutkit.checks.geometry import Extraction, matched_groups
+from dhalayoutkit.checks.geometry import Extraction, matched_groups, set_terms
 
 LIMIT_NM = tech.GRID        # one grid step, each axis
 
@@ -27,8 +27,9 @@ def group_centroid(devices: list) -> tuple:
 
 def offsets(extraction: Extraction, matched: list) -> list:
     figures = []
-    for nets in matched:
-        groups = matched_groups(extraction, nets)
+    for members in matched:
+        nets, _ = set_terms(members)
+        groups = matched_groups(extraction, members)
         x0, y0 = group_centroid(groups[0])
         for net, group in zip(nets[1:], groups[1:]):
             x, y = group_centroid(group)

@@ -12,6 +12,7 @@ CONNECTIONS = (("sd", "licon"), ("tap", "licon"), ("nwell", "tap"),
                ("li", "mcon"), ("mcon", "met1"), ("met1", "via1"),
                ("via1", "met2"), ("met2", "via2"), ("via2", "met3"))
 LABELLED = ("li", "met1", "met2", "met3")
+RES_SHEET = 2000.0          # res_xhigh_po, ohm per square; only the device's value uses it
 
 
 class CheckError(Exception):
@@ -19,13 +20,18 @@ class CheckError(Exception):
 
 
 @dataclass(frozen=True)
-class Mos:
+class Device:
     name: str
-    polarity: str           # "n" or "p"
-    nets: frozenset         # cluster ids of source, drain and gate
-    gate: kdb.Region
+    kind: str               # "n" or "p" for a MOS, "r" for a res_xhigh_po body
+    nets: frozenset         # cluster ids of every terminal
+    terminals: tuple        # cluster ids: source, drain, gate (MOS) or the two ends (resistor)
+    shape: kdb.Region       # the gate or the resistor body
     area: float             # nm2
-    center: tuple           # gate centroid (x, y), nm
+    center: tuple           # centroid of the shape (x, y), nm
+
+    @property
+    def gate_net(self):
+        return None if self.kind == "r" else self.terminals[2]
 
 
 @dataclass
@@ -36,9 +42,14 @@ class Extraction:
     labels: dict            # label text -> cluster ids of the nets it names
     stray_labels: set       # texts that lie on no conductor
     diffusion: list         # merged diff polygons
+    resistor_rows: list     # merged urpm polygons
 
     def where(self) -> str:
         return f"cell {self.cell} of {self.gds}"
+
+    @property
+    def mos(self) -> list:
+        return [device for device in self.devices if device.kind != "r"]
 
 
 def polygon_moments(polygon: kdb.Polygon) -> tuple:
@@ -100,7 +111,11 @@ def extract(gds, cell_name: str) -> Extraction:
     # LAYERS AND DEVICE RECOGNITION
     layers = {name: l2n.make_polygon_layer(index(name), name)
               for name in ("diff", "tap", "nwell", "poly", "licon", "li", "mcon",
-                           "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm")}
+                           "met1", "via1", "met2", "via2", "met3", "nsdm", "psdm",
+                           "polyres", "urpm")}
+    # a resistor body conducts only through the device, never as a wire
+    body = layers["poly"] & layers["polyres"]
+    layers["poly"] = layers["poly"] - layers["polyres"]
     gate = layers["diff"] & layers["poly"]
     layers["sd"] = layers["diff"] - layers["poly"]
     gates = {"n": gate & layers["nsdm"], "p": gate & layers["psdm"]}
@@ -118,6 +133,9 @@ def extract(gds, cell_name: str) -> Extraction:
         extractor = kdb.DeviceExtractorMOS3Transistor(polarity.upper() + "MOS")
         l2n.extract_devices(extractor, {"SD": layers["sd"], "G": region, "P": layers["poly"]})
         extractors[extractor.device_class().name] = polarity
+    resistor = kdb.DeviceExtractorResistor("RES", RES_SHEET)
+    l2n.extract_devices(resistor, {"R": body, "C": layers["poly"]})
+    extractors[resistor.device_class().name] = "r"
 
     # CONNECTIVITY AND LABELS
     for name in CONDUCTORS:
@@ -149,52 +167,151 @@ def extract(gds, cell_name: str) -> Extraction:
     drawn = {label.string for text in texts for label in text.each()}
 
     # DEVICES
+    bodies = list(body.merged().each())
     devices = []
     for device in circuit.each_device():
-        nets = frozenset(device.net_for_terminal(terminal).cluster_id
-                         for terminal in ("S", "D", "G"))
-        region = kdb.Region()
-        for shapes in l2n.shapes_of_terminal(device.terminal_ref("G")).values():
-            region += shapes
-        region.merge()
-        if region.is_empty():
-            raise CheckError(f"{where}: device {device.expanded_name()} has no gate shape")
+        kind = extractors[device.device_class().name]
+        names = ("A", "B") if kind == "r" else ("S", "D", "G")
+        terminals = tuple(device.net_for_terminal(name).cluster_id for name in names)
+        if kind == "r":
+            region = resistor_body(l2n, device, bodies, where)
+        else:
+            region = kdb.Region()
+            for shapes in l2n.shapes_of_terminal(device.terminal_ref("G")).values():
+                region += shapes
+            region.merge()
+            if region.is_empty():
+                raise CheckError(f"{where}: device {device.expanded_name()} has no gate shape")
         area, x, y = region_centroid(region)
-        devices.append(Mos(device.expanded_name(), extractors[device.device_class().name],
-                           nets, region, area, (x, y)))
+        devices.append(Device(device.expanded_name(), kind, frozenset(terminals), terminals,
+                              region, area, (x, y)))
 
-    # A gate the extractor could not make a device of would vanish from
-    # every figure, so the gate count must match the device count.
-    if gate.merged().count() != len(devices):
+    # A gate or body the extractor could not make a device of would vanish
+    # from every figure, so each count must match its device count.
+    mos = sum(device.kind != "r" for device in devices)
+    if gate.merged().count() != mos:
         raise CheckError(f"{where}: {gate.merged().count()} gates drawn but "
-                         f"{len(devices)} devices extracted")
+                         f"{mos} devices extracted")
+    if len(bodies) != len(devices) - mos:
+        raise CheckError(f"{where}: {len(bodies)} resistor bodies drawn but "
+                         f"{len(devices) - mos} resistors extracted")
 
     diffusion = list(layers["diff"].merged().each())
-    return Extraction(str(gds), cell_name, devices, labels, drawn - attached, diffusion)
+    rows = list(layers["urpm"].merged().each())
+    return Extraction(str(gds), cell_name, devices, labels, drawn - attached, diffusion, rows)
 
 
-def matched_groups(extraction: Extraction, nets: list) -> list:
-    """The devices of each net of one matched set, in the order of the set."""
+def resistor_body(l2n, device, bodies: list, where: str) -> kdb.Region:
+    """The one body polygon that both ends of a resistor device touch."""
+    ends = []
+    for name in ("A", "B"):
+        region = kdb.Region()
+        for shapes in l2n.shapes_of_terminal(device.terminal_ref(name)).values():
+            region += shapes
+        ends.append(region.sized(1))
+    found = [polygon for polygon in bodies
+             if all(not (end & kdb.Region(polygon)).is_empty() for end in ends)]
+    if len(found) != 1:
+        raise CheckError(f"{where}: resistor {device.expanded_name()} has {len(found)} bodies "
+                         "between its two ends, not one")
+    return kdb.Region(found[0])
+
+
+def set_terms(matched) -> tuple:
+    """(nets, gate) of one matched set: a list of nets, or {"nets": [...], "gate": NET}."""
+    if isinstance(matched, dict):
+        return list(matched["nets"]), matched["gate"]
+    return list(matched), None
+
+
+def net_ids(extraction: Extraction, net: str, nets: list, role: str = "net") -> set:
+    if net not in extraction.labels:
+        stray = " (its label lies on no conductor)" if net in extraction.stray_labels else ""
+        raise CheckError(f"{extraction.where()}: {role} {net} of matched set {nets} is not among "
+                         f"the labels{stray}")
+    return extraction.labels[net]
+
+
+def other_end(device: Device, ids: set) -> int:
+    first, second = device.terminals
+    return second if first in ids else first
+
+
+def chain(extraction: Extraction, element: str, nets: list) -> list:
+    """The resistors on every series path from the net before the colon to the one after it.
+
+    A path runs only through nets that carry no label and hold exactly two
+    resistor ends and nothing else.
+    """
     where = extraction.where()
+    start, _, end = element.partition(":")
+    if not start or not end or ":" in end:
+        raise CheckError(f"{where}: {element!r} of matched set {nets} is not a chain "
+                         "of the form NET:NET")
+    begin, finish = net_ids(extraction, start, nets), net_ids(extraction, end, nets)
+    if begin & finish:
+        raise CheckError(f"{where}: nets {start} and {end} of matched set {nets} "
+                         "are one net in the geometry (a short)")
+    labelled = set().union(*extraction.labels.values())
+    resistors = [device for device in extraction.devices if device.kind == "r"]
+
+    found = {}
+    for first in resistors:
+        ends = [net in begin for net in first.terminals]
+        if ends.count(True) != 1:
+            continue
+        path, net = [first], other_end(first, begin)
+        while path and net not in finish:
+            touching = [device for device in extraction.devices if net in device.nets]
+            count = sum(device.terminals.count(net) for device in touching)
+            if net in labelled or count != 2 or any(device.kind != "r" for device in touching) \
+                    or len(touching) != 2 or len(path) > len(resistors):
+                path = None
+                break
+            step = touching[1] if touching[0] is path[-1] else touching[0]
+            path.append(step)
+            net = other_end(step, {net})
+        for device in path or []:
+            found[device.name] = device
+    if not found:
+        raise CheckError(f"{where}: no series path of resistors from {start} to {end} "
+                         f"(matched set {nets})")
+    return list(found.values())
+
+
+def matched_groups(extraction: Extraction, matched) -> list:
+    """The devices of each member of one matched set, in the order of the set.
+
+    A member is a net (every device touching it, or with `gate` only the MOS
+    devices whose gate is on that net) or a chain of resistors NET:NET.
+    """
+    where = extraction.where()
+    nets, gate = set_terms(matched)
     if len(nets) < 2:
         raise CheckError(f"{where}: matched set {nets} has fewer than two nets")
     if len(set(nets)) != len(nets):
         raise CheckError(f"{where}: matched set {nets} names a net twice")
+    gate_ids = None if gate is None else net_ids(extraction, gate, nets, "gate net")
 
-    groups = []
+    groups, seen = [], {}
     for net in nets:
-        if net not in extraction.labels:
-            stray = " (its label lies on no conductor)" if net in extraction.stray_labels else ""
-            raise CheckError(f"{where}: net {net} of matched set {nets} is not among "
-                             f"the labels{stray}")
-        ids = extraction.labels[net]
-        for other in nets[:len(groups)]:
-            if ids & extraction.labels[other]:
+        if ":" in net:
+            if gate is not None:
+                raise CheckError(f"{where}: matched set {nets} names a gate net and a chain "
+                                 f"of resistors ({net})")
+            groups.append(chain(extraction, net, nets))
+            continue
+        ids = net_ids(extraction, net, nets)
+        for other, other_ids in seen.items():
+            if ids & other_ids:
                 raise CheckError(f"{where}: nets {other} and {net} of matched set {nets} "
                                  "are one net in the geometry (a short)")
-        group = [device for device in extraction.devices if device.nets & ids]
+        seen[net] = ids
+        group = [device for device in extraction.devices if device.nets & ids
+                 and (gate_ids is None or (device.kind != "r" and device.gate_net in gate_ids))]
         if not group:
-            raise CheckError(f"{where}: net {net} of matched set {nets} has no device")
+            gated = "" if gate is None else f" with its gate on {gate}"
+            raise CheckError(f"{where}: net {net} of matched set {nets} has no device{gated}")
         groups.append(group)
 
     for index, group in enumerate(groups):
