@@ -5,6 +5,7 @@ from pathlib import Path
 
 from dhalayoutkit import Description
 from dhalayoutkit import tech as T
+from dhalayoutkit.composites import resarray as arrays
 from dhalayoutkit.composites.pairs import PairDescription, matched, pair, pair_abutted
 from dhalayoutkit.devices.mim import mim, mim_abutted
 from dhalayoutkit.devices.mos import mos, mos_abutted
@@ -74,6 +75,15 @@ RINGED_PAIRS = [
 ]
 
 
+# unit resistor arrays at two of the kit's widths, taps 1, 3, 7 and 15 (the Rf steps of
+# the gain law); about 76 and 71 kOhm a unit, so that the heads' extracted wiring
+# stays under half the ratio limit at every tap
+RES_ARRAYS = [
+    arrays.ArrayDescription(0.69, 24, (1, 3, 7, 15)),
+    arrays.ArrayDescription(1.41, 48, (1, 3, 7, 15)),
+]
+
+
 def pair_descriptions() -> list:
     return [PairDescription(dev, w, l, f, pattern, sources=sources)
             for sources in ("common", "split") for dev, w, l, f, pattern in PAIR_SIZES] + RINGED_PAIRS
@@ -95,6 +105,9 @@ def cells() -> list:
     for d in pair_descriptions():
         out.append(pair(d))
         out.append(pair_abutted(d))
+    for d in RES_ARRAYS:
+        out.append(arrays.resarray(d))
+        out.append(arrays.resarray_abutted(d))
     return out
 
 
@@ -108,6 +121,11 @@ def matched_sets() -> dict:
             if rings:
                 entry["rings"] = rings
             found.append(entry)
+    for d in RES_ARRAYS:
+        ring = [{"kind": "ptap", "pitch_nm": T.to_nm(arrays.RING_PITCH)}]
+        for name, abutted in ((d.name, False), (d.name + "_abut", True)):
+            found.append({"cell": name, "gds": f"build/gds/{name}.gds",
+                          "matched": arrays.matched(d, abutted), "rings": ring})
     return {"cells": found}
 
 

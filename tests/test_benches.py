@@ -101,7 +101,7 @@ def test_bench_with_a_cell_missing_fails(bench, tmp_path):
 @pytest.mark.parametrize("bench, device", [("res", "res_xhigh_po"), ("mim", "cap_mim_m3_1")])
 def test_bench_measures_every_listed_cell_against_its_drawn_size(bench, device):
     conf = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    listed = [c for c in conf["library"]["cells"] if c.startswith(device)]
+    listed = [c for c in conf["library"]["cells"] if c.startswith(device) and "_array_" not in c]
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     found = duts(deck)
     assert [cell for cell, _ in found] == listed

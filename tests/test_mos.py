@@ -168,10 +168,14 @@ KEEP_OFF_SIDES = {
     "mos": (("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2"), tech.ABUT_HALF_SPACE),
     "res": (("tap", "poly", "licon", "li", "mcon", "met1"), tech.RES_DIFF_S // 2),
     "mim": (("met3", "capm", "via3", "met4"), tech.CAPM_PLATE_S // 2),
+    # a resistor array closes its p-tap ring as a ringed pair does
+    "resarray": (("tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2", "met3"), tech.ABUT_HALF_SPACE),
 }
 
 
 def _family(cell_name):
+    if "_array_" in cell_name:
+        return "resarray"
     for device in tech.MOS:
         if cell_name.startswith(device):
             return "mos"

@@ -8,26 +8,17 @@ from ..route import cut_starts, pair_pins, pin, rect, snap_up, tap_strap
 T = tech
 
 
-def draw_res(cell: kdb.Cell, d: Description) -> dict:
-    """Draw the res_xhigh_po segment of `d` into `cell`, boundary's lower left at (0, 0).
+def draw_segment(cell: kdb.Cell, x0: int, y0: int, w: int, body: int) -> dict:
+    """Poly, body marker and end contacts of one segment, poly from (x0, y0) upward.
 
-    The body runs up the cell: body tap at the bottom, end R0, body, end R1.
-    Returns the boundary and the strap of each terminal, keyed R0, R1 and B.
+    Returns the met1 of each end, keyed R0 (bottom) and R1 (top), and y1, the poly's top.
     """
-    w = T.to_nm(d.w)
-    body = T.to_nm(d.l)
-    side = max(T.EDGE_KEEPOUT, snap_up((T.URPM_W - w + 1) // 2))
-    cell_w = 2 * side + w
-    x0, x1 = side, side + w
+    x1 = x0 + w
 
     def R(name, a, b, c, e):
         return rect(cell, name, a, b, c, e)
 
-    # BODY TAP
-    tap, b_box = tap_strap(cell, T.EDGE_KEEPOUT, cell_w - T.EDGE_KEEPOUT, T.TAP_ENC_LICON_SIDE)
-
     # POLY AND BODY MARKER
-    y0 = tap.top + T.RES_DIFF_S
     y1 = y0 + 2 * T.RES_HEAD + body
     R("poly", x0, y0, x1, y1)
     R("polyres", x0, y0 + T.RES_HEAD, x1, y1 - T.RES_HEAD)
@@ -48,6 +39,32 @@ def draw_res(cell: kdb.Cell, d: Description) -> dict:
             for y in rows:
                 R("mcon", x, y, x + T.MCON, y + T.MCON)
         ends[term] = R("met1", x0, lo, x1, lo + end_len)
+
+    return {**ends, "y1": y1}
+
+
+def draw_res(cell: kdb.Cell, d: Description) -> dict:
+    """Draw the res_xhigh_po segment of `d` into `cell`, boundary's lower left at (0, 0).
+
+    The body runs up the cell: body tap at the bottom, end R0, body, end R1.
+    Returns the boundary and the strap of each terminal, keyed R0, R1 and B.
+    """
+    w = T.to_nm(d.w)
+    body = T.to_nm(d.l)
+    side = max(T.EDGE_KEEPOUT, snap_up((T.URPM_W - w + 1) // 2))
+    cell_w = 2 * side + w
+    x0 = side
+
+    def R(name, a, b, c, e):
+        return rect(cell, name, a, b, c, e)
+
+    # BODY TAP
+    tap, b_box = tap_strap(cell, T.EDGE_KEEPOUT, cell_w - T.EDGE_KEEPOUT, T.TAP_ENC_LICON_SIDE)
+
+    # SEGMENT
+    y0 = tap.top + T.RES_DIFF_S
+    ends = draw_segment(cell, x0, y0, w, body)
+    y1 = ends["y1"]
 
     # IMPLANTS
     # URPM, NPC and PSDM run to the left and right boundary, so abutted cells merge them

@@ -4,5 +4,6 @@
 |---|---|---|
 | nfet_01v8_lvt_w1_l0p15_f2.spice | the subcircuit the description `nfet_01v8_lvt`, W 1 um a finger, L 0.15 um, 2 fingers must write | written out here: W total 2 um; three 0.29 um strips S D S, so as = 2 x 0.29 x 1 = 0.58 um2, ad = 0.29 um2, ps = 2 x 2 x (1 + 0.29) = 5.16 um, pd = 2.58 um |
 | res_xhigh_po_w1p41_l8.spice | the subcircuit of the segment `res_xhigh_po`, W 1.41 um, L 8 um | written out here: one kit device, w and l as drawn, the body on B |
+| res_xhigh_po_w0p69_l2_array_t1_3_d1.spice | the subcircuit of the unit resistor array of 0.69 x 2 um units, taps 1 and 3, one dummy at each row end | written out here: three units in series from T0, through T1 and an inner node N2 to T3, each with its body on B, then the two dummies with every terminal on B |
 | cap_mim_m3_1_w10_l5.spice | the subcircuit of the capacitor `cap_mim_m3_1`, W 10 um, L 5 um | written out here: one kit device, the top plate first |
 | lef_two_metals.lef | the LEF the writer must give for a cell drawn in the test: boundary 2 x 1 um, an L of met1 with pin A on its left end, a met2 box that is pin Z whole, and an li box | written out here: met1 less the pin is two rectangles, (0.4, 0.1)-(1.8, 0.3) and (1.6, 0.3)-(1.8, 0.5); met2 leaves nothing to obstruct; li is obstruction whole |
