@@ -14,9 +14,8 @@ T = tech
 DEVICE = "res_xhigh_po"
 DEFAULT_DUMMIES = 2
 DUMMY = "B"                     # both ends of every dummy unit
-# Poly to poly between two units: poly.9 (0.48 um) holds between a resistor
-# and other poly, and two tracks of one level then keep m3.2 across the gap.
-UNIT_GAP = 500
+# between two units' poly: poly.9, and m3.2 between two tracks of one level
+UNIT_GAP = max(T.RES_DIFF_S, T.M3_S)
 TRACK_W = 1000                  # met3 tracks joining the string
 TRACK_PITCH = TRACK_W + T.M3_S
 VIA2_MARGIN = max(T.M2_ENC_VIA2, T.M3_ENC_VIA2)
