@@ -5,6 +5,8 @@ from pathlib import Path
 
 from dhalayoutkit import Description
 from dhalayoutkit import tech as T
+from dhalayoutkit.composites.mirror import MirrorDescription, mirror, mirror_abutted
+from dhalayoutkit.composites.mirror import matched as mirror_matched
 from dhalayoutkit.composites.pairs import PairDescription, matched, pair, pair_abutted
 from dhalayoutkit.devices.mim import mim, mim_abutted
 from dhalayoutkit.devices.mos import mos, mos_abutted
@@ -74,6 +76,14 @@ RINGED_PAIRS = [
 ]
 
 
+# ratioed cascode mirrors at the block's sizes: M2 to M3 as 1 to alpha with the
+# M4 cascodes, 10/1 um mirror units and 10/0.9 um cascode units at 20 uA a unit
+MIRRORS = [
+    MirrorDescription(5, 1, 5, 0.9, (1, 2)),
+    MirrorDescription(5, 1, 5, 0.9, (1, 4)),
+]
+
+
 def pair_descriptions() -> list:
     return [PairDescription(dev, w, l, f, pattern, sources=sources)
             for sources in ("common", "split") for dev, w, l, f, pattern in PAIR_SIZES] + RINGED_PAIRS
@@ -95,6 +105,9 @@ def cells() -> list:
     for d in pair_descriptions():
         out.append(pair(d))
         out.append(pair_abutted(d))
+    for d in MIRRORS:
+        out.append(mirror(d))
+        out.append(mirror_abutted(d))
     return out
 
 
@@ -108,6 +121,10 @@ def matched_sets() -> dict:
             if rings:
                 entry["rings"] = rings
             found.append(entry)
+    for d in MIRRORS:
+        for name, abutted in ((d.name, False), (d.name + "_abut", True)):
+            found.append({"cell": name, "gds": f"build/gds/{name}.gds",
+                          "matched": mirror_matched(d, abutted)})
     return {"cells": found}
 
 

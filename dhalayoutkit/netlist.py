@@ -34,6 +34,30 @@ def junctions(d: Description) -> dict:
     }
 
 
+def finger_sums(islands: list, w: float, key) -> dict:
+    """nf, ad, as, pd, ps of each device of a drawn row, keyed by key(gate, left, right).
+
+    islands: (gate nets, strip nets) of each continuous diffusion, left to
+    right, one strip more than gates; key returns (drain, gate, source). A
+    strip between two gates gives each of them half its area and perimeter;
+    the first and last strip of an island belong to their one gate.
+    """
+    sd = sd_strip_um()
+    found = {}
+    for gates, strips in islands:
+        for i, gate in enumerate(gates):
+            left, right = strips[i], strips[i + 1]
+            k = key(gate, left, right)
+            rec = found.setdefault(k, {"nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+            rec["nf"] += 1
+            for j, net in ((i, left), (i + 1, right)):
+                share = 1.0 if j in (0, len(strips) - 1) else 0.5
+                side = "d" if net == k[0] else "s"
+                rec["a" + side] += share * sd * w
+                rec["p" + side] += share * 2 * (w + sd)
+    return found
+
+
 def mos_line(inst: str, d: Description, drain: str, gate: str, source: str, bulk: str) -> str:
     j = junctions(d)
     return (f"X{inst} {drain} {gate} {source} {bulk} {d.kind.model} "

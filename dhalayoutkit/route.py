@@ -70,6 +70,12 @@ def pin(cell: kdb.Cell, name: str, metal: str, box: kdb.Box) -> Pin:
     return Pin(name, metal, box)
 
 
+def label(cell: kdb.Cell, name: str, metal: str, box: kdb.Box) -> None:
+    """A net's name on the label purpose of its metal, at the centre of box: named, not a port."""
+    layout = cell.layout()
+    cell.shapes(layout.layer(*tech.layer(metal + ".label"))).insert(kdb.Text(name, kdb.Trans(box.center())))
+
+
 def tap_strap(cell: kdb.Cell, x_lo: int, x_hi: int, cut_y: int) -> tuple:
     """A body tap from x_lo to x_hi: a licon row at cut_y, li and a met1 strap over it.
 

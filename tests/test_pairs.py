@@ -136,8 +136,9 @@ def test_matched_view_names_every_composite_and_its_gds(tmp_path):
     assert primitives.main(["matched", str(tmp_path)]) == 0
     spec = json.loads((tmp_path / "matched.json").read_text())
     pairs = [c.name for c in primitives.cells() if "interdigitated" in c.name or "common_centroid" in c.name]
-    assert [c["cell"] for c in spec["cells"]] == pairs
-    for c in spec["cells"]:
+    mirrors = [c.name for c in primitives.cells() if "_mirror_" in c.name]
+    assert [c["cell"] for c in spec["cells"]] == pairs + mirrors
+    for c in spec["cells"][:len(pairs)]:
         assert c["gds"] == f"build/gds/{c['cell']}.gds"
         want = [["DA1", "DB1"], ["DA2", "DB2"]] if c["cell"].endswith("_abut") else [["DA", "DB"]]
         assert c["matched"] == want

@@ -145,30 +145,14 @@ def plan_row(d: PairDescription, units: str):
 
 
 def devices(d: PairDescription) -> list:
-    """(drain, gate, source, {nf, ad, as, pd, ps}) of each distinct device of the pair.
+    """(drain, gate, source, {nf, ad, as, pd, ps}) of each distinct device of the pair."""
+    def key(gate, left, right):
+        if gate == DUMMY:
+            return (left, gate, right) if left <= right else (right, gate, left)
+        drain = "D" + gate[1]
+        return (drain, gate, right if left == drain else left)
 
-    A strip between two gates gives each of them half its area and perimeter;
-    the first and last strip of a row belong to their one gate.
-    """
-    wf = d.w
-    sd = spice.sd_strip_um()
-    found = {}
-    for units in d.rows:
-        gates, strips = plan_row(d, units)
-        for i, g in enumerate(gates):
-            left, right = strips[i], strips[i + 1]
-            if g == DUMMY:
-                key = (left, g, right) if left <= right else (right, g, left)
-            else:
-                drain = "D" + g[1]
-                key = (drain, g, right if left == drain else left)
-            rec = found.setdefault(key, {"nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
-            rec["nf"] += 1
-            for j, net in ((i, left), (i + 1, right)):
-                share = 1.0 if j in (0, len(strips) - 1) else 0.5
-                side = "d" if net == key[0] else "s"
-                rec["a" + side] += share * sd * wf
-                rec["p" + side] += share * 2 * (wf + sd)
+    found = spice.finger_sums([plan_row(d, units) for units in d.rows], d.w, key)
     return [(*key, rec) for key, rec in found.items()]
 
 
@@ -202,35 +186,52 @@ STRAP_PITCH = STRAP_W + T.M3_S
 
 
 class Row:
-    """x positions of a row of `n` gates with `margin` nm for straps at each end."""
+    """x positions of a row of `n` gates with `margin` nm for straps at each end.
 
-    def __init__(self, d: PairDescription, n: int, margin: int = 0):
+    The diffusion breaks before each gate index in `breaks`, `gap` nm between
+    the islands; each island has its own end strips, so a row of n gates has
+    n + 1 + len(breaks) strips.
+    """
+
+    def __init__(self, d, n: int, margin: int = 0, breaks=(), gap: int = 0):
         self.gl = T.to_nm(d.l)
         self.wf = T.to_nm(d.w)
         self.pitch = self.gl + strip_width()
         self.x0 = T.EDGE_KEEPOUT + margin
-        self.x1 = self.x0 + 2 * end_width() + n * self.gl + (n - 1) * strip_width()
+        self.gates, self.strips, self.diffs = [], [], []
+        lo = self.x0
+        for i in range(n):
+            if i in breaks:
+                end = self.gates[-1] + self.gl
+                self.strips.append(end + T.LICON_GATE_S)
+                self.diffs.append((lo, end + end_width()))
+                lo = end + end_width() + gap
+            x = lo + end_width() if i == 0 or i in breaks else self.gates[-1] + self.pitch
+            self.gates.append(x)
+            self.strips.append(x - T.LICON_GATE_S - T.LICON)
+        self.strips.append(self.gates[-1] + self.gl + T.LICON_GATE_S)
+        self.x1 = self.gates[-1] + self.gl + end_width()
+        self.diffs.append((lo, self.x1))
         self.cell_w = self.x1 + margin + T.EDGE_KEEPOUT
-        self.gates = [self.x0 + end_width() + i * self.pitch for i in range(n)]
-        self.strips = [g - T.LICON_GATE_S - T.LICON for g in self.gates] + \
-                      [self.gates[-1] + self.gl + T.LICON_GATE_S]
         self.pads = [snap_down(g + (self.gl - T.LICON) // 2) for g in self.gates]
 
 
 def draw_row(cell: kdb.Cell, row: Row, gates: list, strips: list, bus_y: dict, gate_span: dict,
-             implant: str, tap_implant: str) -> dict:
+             implant: str, tap_implant: str, body: str = DUMMY) -> dict:
     """One row, diffusion from y = 0 to the finger width, as the top row of the cell.
 
     Below the diffusion each strip's met1 runs down to a via1 at bus_y[its net].
     Above: a poly contact on every gate, a met1 stub from it up to its met2
     gate bus (gate_span: net -> x range, nearest bus first), the dummies'
-    stubs up to the body tap strap. Returns the gate buses, the tap and its met1.
+    stubs (gate net `body`) up to the body tap strap. Returns the gate buses,
+    the tap and its met1.
     """
     def R(name, a, b, c, e):
         return rect(cell, name, a, b, c, e)
 
     yd, yt = 0, row.wf
-    R("diff", row.x0, yd, row.x1, yt)
+    for lo, hi in row.diffs:
+        R("diff", lo, yd, hi, yt)
 
     # SOURCE AND DRAIN STRIPS
     m1_top, pc_y = strip_contacts(cell, row.strips, yd, yt)
@@ -271,9 +272,9 @@ def draw_row(cell: kdb.Cell, row: Row, gates: list, strips: list, bus_y: dict, g
     # GATE STUBS
     for x, net in zip(row.pads, gates):
         xc = x + T.LICON // 2
-        top = tap_m1.top if net == DUMMY else stub_top[net]
+        top = tap_m1.top if net == body else stub_top[net]
         R("met1", x - T.M1_ENC_MCON_1D, pc_y - T.M1_ENC_MCON, x + T.MCON + T.M1_ENC_MCON_1D, top)
-        if net != DUMMY:
+        if net != body:
             yc = gate_bus[net].center().y
             R("via1", xc - T.VIA1 // 2, yc - T.VIA1 // 2, xc + T.VIA1 // 2, yc + T.VIA1 // 2)
 
@@ -282,6 +283,73 @@ def draw_row(cell: kdb.Cell, row: Row, gates: list, strips: list, bus_y: dict, g
     R(tap_implant, 0, tap.bottom - T.SDM_ENC_DIFF, row.cell_w, tap.top + T.SDM_ENC_DIFF)
     R("lvtn", 0, yd - T.LVTN_ENC_GATE, row.cell_w, yt + T.LVTN_ENC_GATE)
     return {"gate_bus": gate_bus, "tap": tap, "tap_met1": tap_m1}
+
+
+# BUSES AND STRAPS
+def bus_centres(stack: list) -> tuple:
+    """y of each bus of a stack listed top down from y = -200, and twice the
+    line about which the second row is turned over.
+
+    stack: (net, row) of each bus, row 0 or 1, or None for a bus both rows reach.
+    """
+    # where a bus of row 1 meets one of row 2, the two rows' strips of one column
+    # end at neighbouring vias, so their met1 needs a wider step there
+    step = snap_up(max(BUS_PITCH, T.VIA1 + 2 * T.M1_ENC_VIA1_1D + T.M1_S))
+    centre, y = {}, -200
+    for i, key in enumerate(stack):
+        if i and {stack[i - 1][1], key[1]} == {0, 1}:
+            y -= step - BUS_PITCH
+        centre[key] = y
+        y -= BUS_PITCH
+    return centre, centre[stack[0]] + centre[stack[-1]]
+
+
+def strap_columns(left: list, right: list, cell_w: int) -> dict:
+    """x of the via2 column of each strapped net, `left` from the left side in, `right` from the right."""
+    via2_x = {}
+    for side, nets in (("left", left), ("right", right)):
+        for i, net in enumerate(nets):
+            x = T.EDGE_KEEPOUT + T.M3_ENC_VIA2 + i * STRAP_PITCH
+            via2_x[net] = x if side == "left" else cell_w - x - T.VIA2
+    return via2_x
+
+
+def reach(via2_x: dict, net: str, lo: int, hi: int) -> tuple:
+    """[lo, hi] widened to land a via2 in the net's strap column, if it has one."""
+    if net in via2_x:
+        xc = via2_x[net] + T.VIA2 // 2
+        half = T.VIA2 // 2 + T.M2_ENC_VIA2_1D
+        lo, hi = min(lo, xc - half), max(hi, xc + half)
+    return lo, hi
+
+
+def draw_bus(cell: kdb.Cell, net: str, xs: list, yc: int, via2_x: dict) -> kdb.Box:
+    """A met2 bus centred on yc over via1s centred at xs, out to the net's strap column."""
+    half = T.VIA1 // 2 + T.M2_ENC_VIA1_1D
+    lo, hi = reach(via2_x, net, min(xs) - half, max(xs) + half)
+    return rect(cell, "met2", lo, yc - BUS_H // 2, hi, yc + BUS_H // 2)
+
+
+def draw_strap(cell: kdb.Cell, x: int, ys: list) -> kdb.Box:
+    """A met3 strap down a via2 column at x, a via2 on each bus centred at ys."""
+    for yc in ys:
+        rect(cell, "via2", x, yc - T.VIA2 // 2, x + T.VIA2, yc + T.VIA2 // 2)
+    return rect(cell, "met3", x - T.M3_ENC_VIA2, min(ys) - T.VIA2 // 2 - T.M3_ENC_VIA2,
+                x + T.VIA2 + T.M3_ENC_VIA2, max(ys) + T.VIA2 // 2 + T.M3_ENC_VIA2)
+
+
+def draw_row_turned(cell: kdb.Cell, axis2: int, row: Row, gates: list, strips: list, bus_y: dict,
+                    gate_span: dict, implant: str, tap_implant: str, body: str = DUMMY) -> dict:
+    """draw_row's row turned over about y = axis2 / 2, its buses at bus_y: its
+    gate buses and tap then lie below the diffusion. Returns what draw_row does."""
+    lower = cell.layout().create_cell(cell.name + "_row2")
+    mirrored = {net: axis2 - y for net, y in bus_y.items()}
+    drawn = draw_row(lower, row, gates, strips, mirrored, gate_span, implant, tap_implant, body)
+    t2 = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, axis2))
+    cell.insert(kdb.CellInstArray(lower.cell_index(), t2))
+    cell.flatten(True)
+    return {key: (t2 * v if isinstance(v, kdb.Box) else {n: t2 * b for n, b in v.items()})
+            for key, v in drawn.items()}
 
 
 def swap_sides(net: str) -> str:
@@ -316,16 +384,7 @@ def draw_pair(cell: kdb.Cell, d: PairDescription) -> dict:
                 list(reversed([(swap_sides(n), 1) for n in nearest if n not in shared]))
     else:
         stack = [(n, 0) for n in [*sources, "DA", "DB"]]
-    # where a bus of row 1 meets one of row 2, the two rows' strips of one column
-    # end at neighbouring vias, so their met1 needs a wider step there
-    step = snap_up(max(BUS_PITCH, T.VIA1 + 2 * T.M1_ENC_VIA1_1D + T.M1_S))
-    centre, y = {}, -200
-    for i, key in enumerate(stack):
-        if i and {stack[i - 1][1], key[1]} == {0, 1}:
-            y -= step - BUS_PITCH
-        centre[key] = y
-        y -= BUS_PITCH
-    axis2 = centre[stack[0]] + centre[stack[-1]]     # twice the mirror line
+    centre, axis2 = bus_centres(stack)
 
     def row_buses(r):
         return {n: centre[(n, rr)] for (n, rr) in stack if rr in (r, None)}
@@ -335,54 +394,29 @@ def draw_pair(cell: kdb.Cell, d: PairDescription) -> dict:
     per_side = {side: [n for n in joined if n.endswith(side)] for side in "AB"}
     margin = max((len(v) for v in per_side.values()), default=0) * STRAP_PITCH
     row = Row(d, n, margin)
-    via2_x = {}
-    for side, nets in per_side.items():
-        for i, net in enumerate(nets):
-            left = T.EDGE_KEEPOUT + T.M3_ENC_VIA2 + i * STRAP_PITCH
-            via2_x[net] = left if side == "A" else row.cell_w - left - T.VIA2
-    reach = T.VIA2 // 2 + T.M2_ENC_VIA2_1D
-
-    def span(net, lo, hi):
-        if net in via2_x:
-            xc = via2_x[net] + T.VIA2 // 2
-            lo, hi = min(lo, xc - reach), max(hi, xc + reach)
-        return lo, hi
+    via2_x = strap_columns(per_side["A"], per_side["B"], row.cell_w)
 
     def R(name, a, b, c, e):
         return rect(cell, name, a, b, c, e)
 
     # ROWS
-    gate_span = {net: span(net, row.x0 + 15, row.x1 - 15) for net in ("GA", "GB")}
+    gate_span = {net: reach(via2_x, net, row.x0 + 15, row.x1 - 15) for net in ("GA", "GB")}
     geo = [draw_row(cell, row, *plans[0], row_buses(0), gate_span, implant, tap_implant)]
-    t2 = kdb.Trans(kdb.Trans.M0, kdb.Vector(0, axis2))
     if two:
-        lower = cell.layout().create_cell(cell.name + "_row2")
-        mirrored = {net: axis2 - y for net, y in row_buses(1).items()}
-        g2 = draw_row(lower, row, *plans[1], mirrored, gate_span, implant, tap_implant)
-        cell.insert(kdb.CellInstArray(lower.cell_index(), t2))
-        cell.flatten(True)
-        geo.append({key: (t2 * v if isinstance(v, kdb.Box) else {n: t2 * b for n, b in v.items()})
-                    for key, v in g2.items()})
+        geo.append(draw_row_turned(cell, axis2, row, *plans[1], row_buses(1), gate_span,
+                                   implant, tap_implant))
 
     # SOURCE AND DRAIN BUSES
-    half = T.VIA1 // 2 + T.M2_ENC_VIA1_1D
     bus = {}
     for net, r in stack:
         xs = [sx + T.LICON // 2 for rr, (_, row_strips) in enumerate(plans) if r in (rr, None)
               for sx, nn in zip(row.strips, row_strips) if nn == net]
-        yc = centre[(net, r)]
-        lo, hi = span(net, min(xs) - half, max(xs) + half)
-        box = R("met2", lo, yc - BUS_H // 2, hi, yc + BUS_H // 2)
-        bus.setdefault(net, []).append(box)
+        bus.setdefault(net, []).append(draw_bus(cell, net, xs, centre[(net, r)], via2_x))
 
     # STRAPS BETWEEN THE ROWS
     for net, x in via2_x.items():
         boxes = [g["gate_bus"][net] for g in geo] if net in ("GA", "GB") else bus[net]
-        ys = [b.center().y for b in boxes]
-        for yc in ys:
-            R("via2", x, yc - T.VIA2 // 2, x + T.VIA2, yc + T.VIA2 // 2)
-        R("met3", x - T.M3_ENC_VIA2, min(ys) - T.VIA2 // 2 - T.M3_ENC_VIA2,
-          x + T.VIA2 + T.M3_ENC_VIA2, max(ys) + T.VIA2 // 2 + T.M3_ENC_VIA2)
+        draw_strap(cell, x, [b.center().y for b in boxes])
 
     # WELL
     bbox = cell.bbox()

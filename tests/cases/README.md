@@ -6,3 +6,4 @@
 | res_xhigh_po_w1p41_l8.spice | the subcircuit of the segment `res_xhigh_po`, W 1.41 um, L 8 um | written out here: one kit device, w and l as drawn, the body on B |
 | cap_mim_m3_1_w10_l5.spice | the subcircuit of the capacitor `cap_mim_m3_1`, W 10 um, L 5 um | written out here: one kit device, the top plate first |
 | lef_two_metals.lef | the LEF the writer must give for a cell drawn in the test: boundary 2 x 1 um, an L of met1 with pin A on its left end, a met2 box that is pin Z whole, and an li box | written out here: met1 less the pin is two rectangles, (0.4, 0.1)-(1.8, 0.3) and (1.6, 0.3)-(1.8, 0.5); met2 leaves nothing to obstruct; li is obstruction whole |
+| nfet_01v8_lvt_w1_l0p5_nvt_w1_l0p7_mirror_1_2.spice | the subcircuit of the cascode mirror of 1 um fingers, L 0.5 um (mirror) and 0.7 um (cascode), ratio 1:2 | written out here: rows B A B; each unit is 2 fingers, w = 2 um, with its drain strip and half of each source strip, so ad = as = 0.29 um2 and pd = ps = 2 x (1 + 0.29) = 2.58 um, and a branch of n units is one line with m = n; the mirror row's 6 dummies hold 2.5 + 2.5 + 1 + 1 = 7 strips (2.03 um2, 18.06 um), the two OUT islands' 8 dummies 10 strips (2.9 um2, 25.8 um), the IN island's 4 dummies 5 strips (1.45 um2, 12.9 um) |
