@@ -5,6 +5,7 @@ from pathlib import Path
 
 from dhalayoutkit import Description
 from dhalayoutkit import tech as T
+from dhalayoutkit.composites import mirror as mirrors
 from dhalayoutkit.composites import resarray as arrays
 from dhalayoutkit.composites.pairs import PairDescription, matched, pair, pair_abutted
 from dhalayoutkit.devices.mim import mim, mim_abutted
@@ -84,6 +85,14 @@ RES_ARRAYS = [
 ]
 
 
+# ratioed cascode mirrors at the block's sizes: M2 to M3 as 1 to alpha with the
+# M4 cascodes, 10/1 um mirror units and 10/0.9 um cascode units at 20 uA a unit
+MIRRORS = [
+    mirrors.MirrorDescription(5, 1, 5, 0.9, (1, 2)),
+    mirrors.MirrorDescription(5, 1, 5, 0.9, (1, 4)),
+]
+
+
 def pair_descriptions() -> list:
     return [PairDescription(dev, w, l, f, pattern, sources=sources)
             for sources in ("common", "split") for dev, w, l, f, pattern in PAIR_SIZES] + RINGED_PAIRS
@@ -108,6 +117,9 @@ def cells() -> list:
     for d in RES_ARRAYS:
         out.append(arrays.resarray(d))
         out.append(arrays.resarray_abutted(d))
+    for d in MIRRORS:
+        out.append(mirrors.mirror(d))
+        out.append(mirrors.mirror_abutted(d))
     return out
 
 
@@ -126,6 +138,10 @@ def matched_sets() -> dict:
         for name, abutted in ((d.name, False), (d.name + "_abut", True)):
             found.append({"cell": name, "gds": f"build/gds/{name}.gds",
                           "matched": arrays.matched(d, abutted), "rings": ring})
+    for d in MIRRORS:
+        for name, abutted in ((d.name, False), (d.name + "_abut", True)):
+            found.append({"cell": name, "gds": f"build/gds/{name}.gds",
+                          "matched": mirrors.matched(d, abutted)})
     return {"cells": found}
 
 
