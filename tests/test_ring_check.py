@@ -118,7 +118,7 @@ def test_ptap_ring_round_nfets_passes(tmp_path, capsys):
     code, out, err = check(tmp_path, capsys, entry(ptap_cell(tmp_path), "ptap"))
     assert (code, err) == (0, "")
     assert figures(out) == CLEAN
-    assert "# ring ptap, pitch 500 nm: tap loops 1, holes 1, gates 2" in out
+    assert "# ring ptap, pitch 500 nm: tap loops 1, holes 1, devices 2" in out
     assert "ring_pitch_margin_nm = 5.00" in out and "FAIL" not in out
 
 
@@ -134,7 +134,7 @@ def test_nwell_ring_inside_a_ptap_ring_passes(tmp_path, capsys):
 def test_ring_alone_passes(tmp_path, capsys):
     code, out, _ = check(tmp_path, capsys, entry(gds(tmp_path, dict(kind="nwell")), "nwell"))
     assert code == 0 and figures(out) == CLEAN
-    assert "gates 0" in out
+    assert "devices 0" in out
 
 
 def test_manhattan_ring_with_a_notch_is_measured(tmp_path, capsys):
@@ -185,8 +185,25 @@ def test_ring_round_no_device_fails(tmp_path, capsys):
     assert code == 1
     assert figures(out) == [("ring_tap_closed", 0), ("ring_strap_closed", 1),
                             ("ring_pitch_margin_nm", 5)]
-    assert "gates outside every hole of the tap, within 5225,800 to 5375,1300 nm" in out
+    assert "devices outside every hole of the tap, within 5225,800 to 5375,1300 nm" in out
     assert out.count("FAIL") == 1
+
+
+def body(x, y):
+    """A res_xhigh_po body 350 x 1000 nm between poly heads."""
+    return [("poly", kdb.Box(x, y - 300, x + 350, y + 1300)), ("polyres", kdb.Box(x, y, x + 350, y + 1000))]
+
+
+@pytest.mark.parametrize("x, closed", [(1500, 1), (5000, 0)])
+def test_resistor_body_must_lie_inside_the_ring(tmp_path, capsys, x, closed):
+    # the tap's hole spans x 170 to 3830 and y 170 to 1830
+    path = more(gds(tmp_path, dict(kind="ptap")), *body(x, 500))
+    code, out, _ = check(tmp_path, capsys, entry(path, "ptap"))
+    assert figures(out)[0] == ("ring_tap_closed", closed)
+    assert "holes 1, devices 1" in out
+    assert code == (0 if closed else 1)
+    if not closed:
+        assert "devices outside every hole of the tap, within 5000,500 to 5350,1500 nm" in out
 
 
 @pytest.mark.parametrize("space", [300, 0])
@@ -198,7 +215,7 @@ def test_abutted_rings_each_round_their_devices_pass(tmp_path, capsys, space):
     code, out, _ = check(tmp_path, capsys, entry(path, "ptap"))
     assert code == 0 and figures(out) == CLEAN
     loops = 1 if space == 0 else 2
-    assert f"tap loops {loops}, holes 2, gates 4" in out
+    assert f"tap loops {loops}, holes 2, devices 4" in out
 
 
 @pytest.mark.parametrize("space", [300, 0])
@@ -209,7 +226,7 @@ def test_abutted_rings_one_with_a_gap_fail(tmp_path, capsys, space):
     path = gds(tmp_path, dict(kind="ptap"), dict(kind="ptap", dx=shift, gaps=slit), gates=nfets)
     code, out, _ = check(tmp_path, capsys, entry(path, "ptap"))
     assert code == 1 and figures(out)[0] == ("ring_tap_closed", 0)
-    assert "tap loops 1, holes 1, gates 4" in out
+    assert "tap loops 1, holes 1, devices 4" in out
 
 
 # METAL STRAP

@@ -105,11 +105,11 @@ def spot(point: tuple) -> str:
 def report_ring(ring: rings.Ring) -> None:
     head = f"# ring {ring.kind}"
     print(f"{head}, pitch {ring.pitch} nm: tap loops {ring.loops}, holes {len(ring.holes)}, "
-          f"gates {ring.gates}")
+          f"devices {ring.gates}")
     if not ring.loops:
         print(f"{head}: the tap has no closed loop, so no contact pitch is measured")
     if ring.stray is not None:
-        print(f"{head}: gates outside every hole of the tap, within {corners(ring.stray)}")
+        print(f"{head}: devices outside every hole of the tap, within {corners(ring.stray)}")
     for layer, hole in ring.open_straps:
         print(f"{head}: the {layer} strap does not close round the hole at {corners(hole)}")
     for hole in ring.bare:

@@ -29,8 +29,8 @@ class Ring:
     pitch: int              # nm, stated
     loops: int              # tap polygons with a hole
     holes: tuple            # bounding boxes of the tap holes
-    gates: int              # MOS gates in the cell
-    stray: kdb.Box          # bounding box of gate area outside every hole, or None
+    gates: int              # MOS gates and resistor bodies in the cell
+    stray: kdb.Box          # bounding box of their area outside every hole, or None
     open_straps: tuple      # (layer, hole box) for each strap not closed round a hole
     gaps: tuple             # the widest gap of each hole
     bare: tuple             # holes with no cut on their path
@@ -169,7 +169,7 @@ def measure_ring(layers: dict, kind: str, pitch: int, where: str) -> Ring:
             loops.insert(polygon)
     holes = [hole for polygon in loops.each() for hole in hole_polygons(polygon)]
 
-    gates = (layers["poly"] & layers["diff"]).merged()
+    gates = ((layers["poly"] & layers["diff"]) + (layers["poly"] & layers["polyres"])).merged()
     outside = gates - filled(holes)
     stray = None if outside.is_empty() else outside.bbox()
 
@@ -196,7 +196,8 @@ def measure(gds, cell_name: str, rings: list) -> list:
     # A region read from a cell stays tied to its layout, which must outlive it.
     layout, cell = read_cell(gds, cell_name)
     layers = {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
-              for name in ("tap", "nwell", "nsdm", "psdm", "diff", "poly", "licon") + STRAPS}
+              for name in ("tap", "nwell", "nsdm", "psdm", "diff", "poly", "polyres", "licon")
+              + STRAPS}
     return [measure_ring(layers, ring["kind"], ring["pitch_nm"], where) for ring in rings]
 
 

@@ -180,7 +180,7 @@ def devices(d: MirrorDescription) -> list:
     """
     # The kit model shifts Vth at its corners by a term in the instance's whole
     # w, so 4 units written as one device of 40 um would not carry 4 times the
-    # current of one unit of 10 um (0.3 % short at ff, -40 C).
+    # current of one unit of 10 um (0.42 % short at ff, -40 C: study/model_width_term.sp).
     out, dummies = [], 0
     for islands, unit, drains, kind in (([mirror_plan(d)], d.unit, d.internal, "M"),
                                         (cascode_plan(d), d.cascode, d.drains, "C")):

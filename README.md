@@ -34,6 +34,8 @@ off: SIGNOFF OPEN means that everything still failing stands on a row of
 | 1, device primitives | nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, cap_mim_m3_1, each at three sizes, alone and abutted to itself (30 cells), and six cells for the drawing options and the other resistor widths | `dhalayoutkit/devices/` (mos.py, res.py, mim.py), listed in `cells/primitives.py` and `signoff/primitives.toml` |
 | 2, matched pairs | interdigitated and common-centroid pairs of nfet_01v8_lvt and pfet_01v8_lvt, each with a common source and with a source each, at a small size and at the block's input size, alone and abutted to itself (32 cells) | `dhalayoutkit/composites/pairs.py`; own checks in `dhalayoutkit/checks/` |
 | 2, guard rings | p-tap rings round nfet_01v8_lvt pairs, n-well rings round pfet_01v8_lvt pairs, and the block's input pair in an n-well ring inside a p-tap ring, alone and abutted to itself (8 cells) | `dhalayoutkit/composites/rings.py`, drawn round a pair by `pairs.py`; own check `dhalayoutkit/checks/rings.py` |
+| 2, ratioed cascode mirrors | nfet_01v8_lvt mirror units, each cascoded by an nfet_03v3_nvt unit, at 1:2 and 1:4, alone and abutted to itself (4 cells) | `dhalayoutkit/composites/mirror.py` |
+| 2, unit resistor arrays | a series string of equal res_xhigh_po units with nested taps (1, 3, 7, 15 units) and ratio routing, at two unit widths, alone and abutted to itself (4 cells) | `dhalayoutkit/composites/resarray.py` |
 
 Views, each under `build/`: `make gds`, `make netlists` (SPICE from the
 description), `make lef` (from the layout) and `make pex` (Magic's RC netlists,
@@ -144,18 +146,142 @@ interdigitated, p-tap ring), 0.024 uV (nfet, common centroid, p-tap ring) and
 -4.157 uV (pfet, interdigitated, n-well ring), the same as the unringed pairs
 of equal size.
 
+## Ratioed cascode mirrors
+
+A mirror is described by the finger width and L of its nfet_01v8_lvt unit and
+of its nfet_03v3_nvt cascode unit, the ratio as unit counts with the input
+branch first, and the dummies at each row end. A unit is two fingers round
+their own drain, and every mirror unit has a cascode unit. IN is the input
+branch's cascode drain and the gate of every mirror unit; VC is every
+cascode's gate; VSS is the mirror sources, the body and every dummy gate.
+
+| cell | ports |
+|---|---|
+| mirror, alone | IN, OUT (or OUT1 to OUTn), VC, VSS |
+| mirror, abutted | each port but VSS with suffix 1 and 2, then VSS |
+
+Each branch's mirror drain is its cascode's source, labelled NIN or NOUT on
+met2 so that the geometry checks and a deck can name it.
+
+- Both rows hold the units in one order, a palindrome about the cell's axis.
+  Each branch puts half its units on each side, spread evenly along the
+  half, and a branch with an odd count takes the centre. A ratio with two odd
+  counts is refused, and the message gives the doubled ratio.
+- The mirror row is one diffusion with an off gate between units, so every
+  source strip carries one finger's current. Shared strips would give the end
+  fingers half the source drop of the others, about 0.5 % more current on
+  Magic's 43 Ohm a strip.
+- In the cascode row each run of one branch's units is its own island, 0.3 um
+  from the next, with dummies whose strips all sit on that island's internal
+  net. An off gate cannot part two branches there, because a native gate at
+  VSS conducts: 79 nA at tt for 4/0.5 um with 0.25 V on its source.
+- From the top down: the cascode tap and VC bus, the cascode row, its buses,
+  the mirror's buses, the mirror row turned over, its IN gate bus and tap.
+  Met3 straps past the row ends join each internal net's two buses, and IN's
+  drain bus to the mirror's gate bus. A met3 strap over the mirror's buses
+  lands on the VSS bus at every gate, so the middle units' sources do not sit
+  higher than the outer ones'.
+- HVI and the native marker cover the cascode half only. The bus stack keeps
+  the thin diffusion further from the thick than Magic's 0.36 um and the
+  HVNTM spacing ask.
+- The netlist writes each branch as one instance of its unit with m equal to
+  its unit count. The kit model shifts Vth at its corners by a term in the
+  instance's whole width, so one device of 40 um does not carry four times
+  the current of one of 10 um: `study/model_width_term.sp` prints -0.416 %
+  at ff, -40 C.
+
+The reference cells use the block's M2/M3 and M4 units: mirror fingers of
+5/1 um and cascode fingers of 5/0.9 um, at 20 uA a unit.
+
+The mirror bench, `benches/mirror.sp`, feeds 20 uA into each IN, holds VC at
+0.4 V and each output at vdd/2 through an ammeter, and sets the same mirror
+of kit devices (the description's device lines) beside it. err_pct is the
+extracted mirror's output over input current over the kit mirror's, less
+one. At these levels every kit device is at least 129 mV past its vdsat at
+every corner (the input mirror unit at ss), which a test holds to 50 mV. Its
+arithmetic is held by a test with ideal stand-ins of planted ratio errors of
+both signs.
+
+| row | limit | worst | where | run |
+|---|---|---|---|---|
+| mirror_ratio_error | -0.5 to 0.5 % | +0.101 % | ff, nfet_01v8_lvt_w5_l1_nvt_w5_l0p9_mirror_1_2 | `signoff run signoff/primitives.toml` |
+
+The same run printed +0.086 % at tt and +0.071 % at ss on that cell, and
++0.024 to +0.057 % on the 1:4 cells. What is left is an extraction effect:
+Magic gives a dummy whose two strips are on one net a single terminal, so
+in the RC netlist the outer units' sources also reach VSS through the end
+dummies' strips.
+
+## Unit resistor arrays
+
+An array is described by the res_xhigh_po unit's w and l, its taps and the
+dummy units at each row end. The units form one series string from T0, and
+tap T<c> is the node after the first c units, so its resistance from T0 is c
+units. The Rf steps of the gain law ask for 1, 3, 7 and 15, which the
+reference cells use.
+
+| cell | ports |
+|---|---|
+| array, alone | T0, T<c> for each tap (T1 T3 T7 T15), B |
+| array, abutted | each tap port with suffix 1 and 2, then B |
+
+- The units between one tap and the next take the next free columns on both
+  sides of the centre, so every tap's units share the row's centroid: for 1,
+  3, 7, 15 the first unit is at the centre, units 2 and 3 at one pitch either
+  side, 4 to 7 at two and three, 8 to 15 at four to seven. A step of an odd
+  count after the first cannot sit in pairs about the centre and is refused.
+- The string is a serpentine, each unit running the other way to the last.
+  Nodes join on met3 tracks 1 um wide above and below the row, placed so that
+  no two on one level share a column.
+- Every head carries the same via1 array and a met2 stub of its own width
+  that runs to the outermost track level on its side, with a via2 array where
+  it crosses its own track. The same number of levels lies above and below,
+  so every unit sees one contact and one stack.
+- Two dummy units at each row end have both heads on B. One URPM, NPC and
+  PSDM rectangle covers the row, and a closed p-tap ring round it is B.
+- The tap pins are met3 over the tap's own unit; B is the ring's bottom met1.
+
+The reference cells are 0.69 x 24 um and 1.41 x 48 um units, about 76 and
+71 kOhm each, long enough that the heads' extracted wiring stays well under
+the ratio limit.
+
+The array bench, `benches/resarray.sp`, sets T0 at vdd/2 and the tap'th tap
+0.1 V above it, with the body at ground. Beside each array a kit unit of the
+drawn w and l sees 0.1 V over the tap's count, the voltage each unit of the
+string sees. err_pct is the tap's resistance over the count times the kit
+unit's, less one. signoff sets `tap` (1 to 4) as a `.param`; the deck drives
+the chosen tap through 1 Ohm and the others through 1 POhm, and reads the
+tap's voltage at its pin, so the 1 Ohm drops out. A test with ideal stand-ins
+of planted errors, unequal over taps and of both signs, holds the
+arithmetic.
+
+| row | limit | worst | where | run |
+|---|---|---|---|---|
+| resistor_array_ratio_error | -0.1 to 0.1 % | +0.045 % | ff, tap 1, res_xhigh_po_w0p69_l24_array_t1_3_7_15, alone and abutted | `signoff run signoff/primitives.toml` |
+
+Every figure is positive, and the first tap reads highest: the extracted
+wiring of the heads is the largest share of one unit and the smallest of
+fifteen. The 1.41 um array read at most +0.023 %.
+
 ## Own geometry checks
 
 `python3 -m dhalayoutkit.checks build/checks/matched.json` reads each
 composite's GDS with `klayout.db` and judges it against its description. It
 imports nothing of the drawing code.
 
-- Matched sets: it extracts the transistors and nets from the geometry and
-  prints, for each set, every device's gate centroid offset from the first
-  (`centroid_dx_nm`, `centroid_dy_nm`) and the dummy gates at each end of each
-  row (`dummies_left`, `dummies_right`).
+- Matched sets: it extracts the transistors, the res_xhigh_po bodies (poly
+  under poly.res) and the nets from the geometry, and prints, for each set,
+  every group's centroid offset from the first (`centroid_dx_nm`,
+  `centroid_dy_nm`, by gate or body area) and the dummies at each end of each
+  row (`dummies_left`, `dummies_right`). A MOS row is one diffusion, a
+  resistor row one URPM polygon.
+- A set names its groups by net: the devices on a net (a pair's DA and DB),
+  the MOS devices on a net whose gate is on a named net (a mirror's NIN and
+  NOUT with their gates on IN), or the resistors in series from one net to
+  another, through nets with no label and two resistor ends alone (an
+  array's T0:T1, T1:T3 and so on).
 - Rings: for each ring of the description (kind and pitch), the tap of that
-  kind must form a closed loop with every gate of the cell inside it
+  kind must form a closed loop with every gate and resistor body of the cell inside it
   (`ring_tap_closed`), li and met1 over the tap must close round it as well
   (`ring_strap_closed`), and no two neighbouring licon cuts may lie further
   apart along the loop, corners included, than the pitch plus one grid step
@@ -167,7 +293,7 @@ one dummy at each row end, closed rings, a margin of at least 0 nm) and fails
 CI on a violation. signoff's bench `geometry` runs it with `--netlist
 $SIGNOFF_NETLIST --all`. A command bench must name one cell and read its
 netlist, so it names the input pair and holds that GDS to the extracted
-netlist's device count (108 gates). `--all` then prints the figures of all 40
+netlist's device count (108 gates). `--all` then prints the figures of all 48
 composites, and the project rows centroid_offset_x/y, row_dummies_left/right,
 ring_tap_closed, ring_strap_closed and ring_contact_pitch judge every one.
 
@@ -175,7 +301,7 @@ ring_tap_closed, ring_strap_closed and ring_contact_pitch judge every one.
 |---|---|---|---|
 | centroid_offset_x, centroid_offset_y | -5 to 5 nm | 0 nm | `signoff run signoff/primitives.toml` |
 | row_dummies_left, row_dummies_right | at least 1 | 2 | `signoff run signoff/primitives.toml` |
-| ring_tap_closed | at least 1 | 1, each of the 10 rings listed for the 8 ringed cells (15 loops) | `signoff run signoff/primitives.toml` |
+| ring_tap_closed | at least 1 | 1, each of the 14 rings listed for the 12 ringed cells (21 loops) | `signoff run signoff/primitives.toml` |
 | ring_strap_closed | at least 1 | 1 | `signoff run signoff/primitives.toml` |
 | ring_contact_pitch | at least 0 nm | 5 nm (widest gap 500 nm against 500 + 5) | `signoff run signoff/primitives.toml` |
 
