@@ -1,5 +1,39 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+
+# NGSPICE RUNS OF THE BENCHES
+def run_ngspice(deck_text, head, folder, extra_control="", tail=""):
+    """The deck as signoff runs it, with `head` after its title line, `extra_control`
+    at the end of its .control block and `tail` before .end. Returns the stdout."""
+    title, rest = deck_text.split("\n", 1)
+    rest = rest.replace(".endc", extra_control + ".endc", 1)
+    if tail:
+        rest = re.sub(r"^\.end\s*$", tail + ".end", rest, flags=re.M)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = folder / "deck.sp"
+    deck.write_text(f"{title}\n{head}{rest}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {deck}:\n{log[-2000:]}")
+    return done.stdout
+
+
+def printed(stdout, pattern, marker, count):
+    """The match of every line that holds `marker`, each parsed whole; fewer or more than count fails."""
+    found = []
+    for line in stdout.splitlines():
+        if marker in line:
+            parsed = pattern.fullmatch(line.strip())
+            if not parsed:
+                raise RuntimeError(f"unparsed figure line: {line!r}")
+            found.append(parsed)
+    if len(found) != count:
+        raise RuntimeError(f"ngspice printed {len(found)} figures, not {count}")
+    return found

@@ -1,4 +1,5 @@
 import json
+from itertools import groupby
 
 import klayout.db as kdb
 import pytest
@@ -135,13 +136,7 @@ def test_each_branch_has_its_units_on_both_rows_and_each_row_its_dummies(ratio):
 
 
 def _runs(order):
-    found = []
-    for branch in order:
-        if found and found[-1][0] == branch:
-            found[-1][1] += 1
-        else:
-            found.append([branch, 1])
-    return found
+    return [(branch, len(list(units))) for branch, units in groupby(order)]
 
 
 @pytest.mark.parametrize("d", primitives.MIRRORS + [MirrorDescription(**(BASE | dict(ratio=(2, 4))))],

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from cells import primitives
-from conftest import ROOT
+from conftest import ROOT, printed, run_ngspice
 from dhalayoutkit.composites.mirror import mirror, mirror_abutted, subckt_lines
 
 DECK = ROOT / "benches" / "mirror.sp"
@@ -105,30 +104,11 @@ def alternating(index):
 
 # RUN
 def run_deck(deck_text, models, cells, folder, extra_control=""):
-    title, rest = deck_text.split("\n", 1)
-    rest = rest.replace(".endc", extra_control + ".endc", 1)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = folder / "deck.sp"
-    deck.write_text(f"{title}\n{models}{cells}{rest}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {deck}:\n{log[-2000:]}")
-    return done.stdout
+    return run_ngspice(deck_text, models + cells, folder, extra_control)
 
 
 def figures(stdout, count):
-    """Every err_pct, each line parsed whole; fewer or more than count fails."""
-    found = []
-    for line in stdout.splitlines():
-        if "err_pct" in line:
-            parsed = FIGURE.fullmatch(line.strip())
-            if not parsed:
-                raise RuntimeError(f"unparsed figure line: {line!r}")
-            found.append(float(parsed[1]))
-    if len(found) != count:
-        raise RuntimeError(f"ngspice printed {len(found)} figures, not {count}")
-    return found
+    return [float(found[1]) for found in printed(stdout, FIGURE, "err_pct", count)]
 
 
 # TESTS

@@ -1,13 +1,12 @@
 import os
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, printed, run_ngspice
 from dhalayoutkit import Description, tech
 
 DECK = ROOT / "benches" / "pair.sp"
@@ -115,30 +114,12 @@ def probes(deck_text, planted):
 
 # RUN
 def run_deck(deck_text, standin_text, folder, extra_control=""):
-    title, rest = deck_text.split("\n", 1)
-    rest = rest.replace(".endc", extra_control + ".endc", 1)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = folder / "deck.sp"
-    deck.write_text(f"{title}\n{tt_header()}{standin_text}{rest}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {deck}:\n{log[-2000:]}")
-    return done.stdout
+    return run_ngspice(deck_text, tt_header() + standin_text, folder, extra_control)
 
 
 def figures(stdout, count):
     """[(name, value)] of every vos line, each parsed whole; fewer or more than count fails."""
-    found = []
-    for line in stdout.splitlines():
-        if "vos_" in line:
-            parsed = FIGURE.fullmatch(line.strip())
-            if not parsed:
-                raise RuntimeError(f"unparsed figure line: {line!r}")
-            found.append((parsed[1], float(parsed[2])))
-    if len(found) != count:
-        raise RuntimeError(f"ngspice printed {len(found)} figures, not {count}")
-    return found
+    return [(found[1], float(found[2])) for found in printed(stdout, FIGURE, "vos_", count)]
 
 
 def probed(stdout):

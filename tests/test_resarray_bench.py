@@ -1,12 +1,11 @@
 import re
-import subprocess
 import tomllib
 from dataclasses import dataclass
 
 import pytest
 
 from cells import primitives
-from conftest import ROOT
+from conftest import ROOT, printed, run_ngspice
 
 DECK = ROOT / "benches" / "resarray.sp"
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -92,30 +91,12 @@ def probes(deck_text):
 # RUN
 def run_deck(deck_text, standin_text, folder, tap, extra_control=""):
     """The deck at one tap, as signoff runs it: the tap's .param set again after the deck's own."""
-    title, rest = deck_text.split("\n", 1)
-    rest = rest.replace(".endc", extra_control + ".endc", 1)
-    rest = re.sub(r"^\.end\s*$", f".param tap={tap}\n.end", rest, flags=re.M)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = folder / "deck.sp"
-    deck.write_text(f"{title}\n.param vdd={VDD}\n{standin_text}{rest}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {deck}:\n{log[-2000:]}")
-    return done.stdout
+    return run_ngspice(deck_text, f".param vdd={VDD}\n{standin_text}", folder, extra_control,
+                       tail=f".param tap={tap}\n")
 
 
 def figures(stdout, count):
-    found = []
-    for line in stdout.splitlines():
-        if "err_pct" in line:
-            parsed = FIGURE.fullmatch(line.strip())
-            if not parsed:
-                raise RuntimeError(f"unparsed figure line: {line!r}")
-            found.append(float(parsed[1]))
-    if len(found) != count:
-        raise RuntimeError(f"ngspice printed {len(found)} figures, not {count}")
-    return found
+    return [float(found[1]) for found in printed(stdout, FIGURE, "err_pct", count)]
 
 
 def probed(stdout):
