@@ -138,7 +138,7 @@ def mirror_plan(d: MirrorDescription) -> tuple:
     """
     # Every source strip then carries one finger's current. Shared strips would
     # carry two, except the outermost, so the end fingers would see half the
-    # source drop of the rest (about 0.2 % more current at 10 uA a finger).
+    # source drop of the rest, and so carry more current.
     gates, strips = [SUPPLY] * d.dummies, [SUPPLY] * (d.dummies + 1)
     for k, branch in enumerate(d.order):
         if k:

@@ -169,8 +169,10 @@ met2 so that the geometry checks and a deck can name it.
   counts is refused, and the message gives the doubled ratio.
 - The mirror row is one diffusion with an off gate between units, so every
   source strip carries one finger's current. Shared strips would give the end
-  fingers half the source drop of the others, about 0.5 % more current on
-  Magic's 43 Ohm a strip.
+  fingers half the source drop of the others, and those were always output
+  fingers. A first layout drawn so, with each branch netlisted as one grouped
+  device, read +0.57 % at ff in the mirror bench, on a scratch configuration
+  that is not kept.
 - In the cascode row each run of one branch's units is its own island, 0.3 um
   from the next, with dummies whose strips all sit on that island's internal
   net. An off gate cannot part two branches there, because a native gate at
