@@ -39,14 +39,19 @@ RS_GROUPS = (1, 2, 4, 8)
 # the cascode gate, the CMFB amplifier and the decoder's gates.
 REF_K = 4                        # MP_B is K times MP_A
 REF_P = Description(PFET, 2, 4)              # MP_A, one unit
-REF_N = Description(NFET, 2, 4)              # MN_A and MN_B, one unit
+REF_N = Description(NFET, 8, 4)              # MN_A and MN_B, one unit
 START_PULL = Description(PFET, 0.42, 20)     # always on, a weak pull-up
 START_SENSE = Description(NFET, 4, 0.5)
 START_KICK = Description(NFET, 0.42, 1)      # the start-up device
 VCAS_DIODE = Description(NFET, 4, 1)
-CM_PAIR = Description(NFET, 2, 1)
-CM_LOAD = Description(PFET, 2, 1)
+CM_FOLLOWER = Description(NFET, 1, 1)
+CM_PAIR = Description(PFET, 8, 1)
+CM_MIRROR = Description(NFET, 2, 2)
+LOAD_EXCESS = 1.25               # the loads' fixed current over M3's; the CMFB sinks the rest
+SINK_LIMIT = 1.6                 # the CMFB sink's most current over its nominal
 CM_CAP = Description(MIM, 30, 30)
+OUT_CAP = Description(MIM, 30, 30)
+OUT_CAPS = 2                     # MIM units from each output to VSS
 LOGIC_N = Description(NFET, 1, 0.15)
 LOGIC_P = Description(PFET, 2, 0.35)
 PX_REPLICA = 8                   # the X source's replica is 1/8 of it
@@ -159,7 +164,9 @@ def halves(n: Lines, s: Sizes, dev: dict, unit: Description):
             n.mos(f"M3{h}{k}", dev["m2"], c, d, "VSS", "VSS")
         for k in range(1, alpha + 1):
             n.mos(f"M4{h}{k}", dev["m4"], out, "vcas", c, "VSS")
-        n.mos(f"ML{h}", dev["ml"], out, "cmfb", "VDD", "VDD")
+        n.mos(f"ML{h}", dev["ml"], out, "pbl", "VDD", "VDD")
+        for k in range(1, OUT_CAPS + 1):
+            n.cap(f"CO{h}{k}", OUT_CAP, out, "VSS")
         nodes = [out] + [f"rf{h}{k}" for k in range(1, RF_SERIES)] + [x]
         for k in range(RF_SERIES):
             n.res(f"RF{h}{k + 1}", unit, nodes[k], nodes[k + 1])
@@ -243,21 +250,34 @@ def reference(n: Lines, s: Sizes, dev: dict):
     ratio = i["ix"] * replica.fingers / dev["mx"].fingers / i["iref"]
     n.mos("BN2", scaled(REF_N, ratio), "pbx", "nb", "VSS", "VSS")
     n.mos("BP2", replica, "pbx", "pbx", "VDD", "VDD")
+    load = Description(PFET, dev["ml"].w, dev["ml"].l, 1)
+    ratio = LOAD_EXCESS * s["alpha"] * s["i2"] / dev["ml"].fingers / i["iref"]
+    n.mos("BN4", scaled(REF_N, ratio), "pbl", "nb", "VSS", "VSS")
+    n.mos("BP4", load, "pbl", "pbl", "VDD", "VDD")
     n.mos("BP3", REF_P, "vcas", "pb", "VDD", "VDD")
     n.mos("BN3", VCAS_DIODE, "vcas", "vcas", "VSS", "VSS")
 
 
-def cmfb(n: Lines):
-    n.comment("CMFB: O's common mode against X's, by gates; its output net cmfb feeds both loads")
-    n.mos("CT1", REF_N, "cta", "nb", "VSS", "VSS")
-    n.mos("CT2", REF_N, "ctb", "nb", "VSS", "VSS")
-    n.mos("CA1", CM_PAIR, "cl", "OUTP", "cta", "VSS")
-    n.mos("CA2", CM_PAIR, "cmfb", "xp", "cta", "VSS")
-    n.mos("CB1", CM_PAIR, "cl", "OUTN", "ctb", "VSS")
-    n.mos("CB2", CM_PAIR, "cmfb", "xn", "ctb", "VSS")
-    n.mos("CP1", CM_LOAD, "cl", "cl", "VDD", "VDD")
-    n.mos("CP2", CM_LOAD, "cmfb", "cl", "VDD", "VDD")
-    n.cap("CC", CM_CAP, "cmfb", "VDD")
+def cmfb(n: Lines, s: Sizes, dev: dict):
+    n.comment("CMFB: followers on X and O, a PMOS differential difference pair, sinks at c")
+    for net, follower in (("xp", "xsp"), ("xn", "xsn"), ("OUTP", "osp"), ("OUTN", "osn")):
+        n.mos(f"F{follower.upper()}", CM_FOLLOWER, "VDD", net, follower, "VSS")
+        n.mos(f"S{follower.upper()}", REF_N, follower, "nb", "VSS", "VSS")
+    n.mos("CTA", REF_P, "cta", "pb", "VDD", "VDD")
+    n.mos("CTB", REF_P, "ctb", "pb", "VDD", "VDD")
+    n.mos("CA1", CM_PAIR, "cl", "osp", "cta", "cta")
+    n.mos("CA2", CM_PAIR, "cmfb", "xsp", "cta", "cta")
+    n.mos("CB1", CM_PAIR, "cl", "osn", "ctb", "ctb")
+    n.mos("CB2", CM_PAIR, "cmfb", "xsn", "ctb", "ctb")
+    n.mos("CN1", CM_MIRROR, "cl", "cl", "VSS", "VSS")
+    n.mos("CN2", CM_MIRROR, "cmfb", "cl", "VSS", "VSS")
+    n.cap("CC", CM_CAP, "cmfb", "VSS")
+    # MC's current is capped by MCL: with X and O low the followers are off, and an
+    # uncapped MC holds O down against the loads, a second operating point
+    cap = scaled(REF_N, SINK_LIMIT * (LOAD_EXCESS - 1) * s["alpha"] * s["i2"] / currents(s)["iref"])
+    for h, _, _ in HALVES:
+        n.mos(f"MC{h}", dev["m2"], f"c{h}", "cmfb", f"mc{h}", "VSS")
+        n.mos(f"MCL{h}", cap, f"mc{h}", "nb", "VSS", "VSS")
 
 
 def reference_resistor(s: Sizes) -> list:
@@ -274,7 +294,7 @@ def netlist(s: Sizes) -> str:
     n.comment("DECODER")
     n.lines.append(f"XDEC G2 G1 G0 swb1 swb2 swb3 swb4 VDD VSS {DECODER}")
     reference(n, s, dev)
-    cmfb(n)
+    cmfb(n, s, dev)
     return decoder() + spice.subckt(NAME, PORTS, n.lines,
                                     comment=f"{NAME}: written by cells/bridge_pga.py from study/sizes.toml")
 
