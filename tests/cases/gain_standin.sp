@@ -1,0 +1,24 @@
+* bridge_pga stand-in of ideal elements, for the gain bench's own arithmetic
+.subckt bridge_pga VDD VSS INP INN OUTP OUTN G2 G1 G0
+
+* gain code from the pins
+bcode code VSS v = (v(G2,VSS) > v(VDD,VSS)/2 ? 4 : 0) + (v(G1,VSS) > v(VDD,VSS)/2 ? 2 : 0) + (v(G0,VSS) > v(VDD,VSS)/2 ? 1 : 0)
+
+* gain per code
+* Each code sits off its step (0, 6, 12, 18, 24 dB, then 24 dB) by its own amount in
+* dB: -0.2, +0.1, -0.3, +0.5, -0.1, +0.2, +0.3, +0.4.
+bgain gain VSS v = pow(10, (v(code) < 0.5 ? -0.2 : v(code) < 1.5 ? 6.1 : v(code) < 2.5 ? 11.7 : v(code) < 3.5 ? 18.5 : v(code) < 4.5 ? 23.9 : v(code) < 5.5 ? 24.2 : v(code) < 6.5 ? 24.3 : 24.4) / 20)
+
+* differential gain into one pole
+bamp raw VSS v = v(gain) * v(INP,INN)
+rpole raw pole 10k
+cpole pole VSS 6.3662p
+
+* outputs about vdd/2
+emid mid VSS VDD VSS 0.5
+eoutp OUTP mid pole VSS 0.5
+eoutn mid OUTN pole VSS 0.5
+
+* supply current
+rdd VDD VSS 16.5k
+.ends bridge_pga
