@@ -1,8 +1,9 @@
 # dhalayoutkit: each view is a target; `make` builds them all under build/.
 #   make signoff   set up, build the views signoff reads, run `signoff run` on each design
 #   make test      set up, run the tests
-#   make search    set up, run the constrained sizing search (study/sizes.toml)
-#   make study     the search, then the expressions and design tables (study/report.md)
+#   make search    set up, run the constrained sizing search (build/study/sizes.toml)
+#   make study     the search, then the expressions and design tables; commits
+#                  nothing but copies the sizes to study/sizes.toml and writes study/report.md
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -16,7 +17,7 @@ export PYTHONPATH := $(CURDIR)
 all: views pex
 
 # what signoff and the geometry checks read; signoff extracts by itself
-views: gds netlists lef matched
+views: gds netlists lef matched search
 
 # A venv over the system's site-packages (klayout is there); pip adds what
 # pyproject.toml names and the machine lacks.
@@ -35,6 +36,7 @@ gds: $(STAMP)
 
 netlists: $(STAMP)
 	$(PY) -m cells.primitives spice build/spice
+	$(PY) -m cells.bridge_pga spice build/spice
 
 lef: $(STAMP)
 	$(PY) -m cells.primitives lef build/lef
@@ -44,8 +46,9 @@ matched: $(STAMP)
 	$(PY) -m cells.primitives matched build/checks
 
 # the centroid and dummy checks on every composite, judged by their limits
-checks: gds matched
+checks: gds matched netlists
 	$(PY) -m dhalayoutkit.checks build/checks/matched.json --judge
+	$(PY) -m dhalayoutkit.checks.ideal build/spice/bridge_pga.spice
 
 # Magic's RC netlists of every cell, as signoff's benches simulate them
 pex: gds netlists
@@ -63,12 +66,18 @@ build/lut/lut.npz: $(STAMP) study/lut.sp dhalayoutkit/sizing/lut.py
 
 lut: build/lut/lut.npz
 
-# study/sizes.toml and study/report.md are generated and committed; rebuild
-# them after any change to study/ or dhalayoutkit/sizing/
-search: lut
-	$(PY) -m dhalayoutkit.sizing.search
+# study/sizes.toml and study/report.md are generated and committed; signoff
+# holds the committed sizes equal to build/study/sizes.toml. Rebuild both with
+# `make study` after any change to study/*.sp or dhalayoutkit/sizing/.
+SEARCH_SOURCES := $(wildcard study/*.sp dhalayoutkit/sizing/*.py) signoff/bridge_pga.limits.toml
+
+build/study/sizes.toml: build/lut/lut.npz $(SEARCH_SOURCES)
+	$(PY) -m dhalayoutkit.sizing.search --sizes $@
+
+search: build/study/sizes.toml
 
 study: search
+	cp build/study/sizes.toml study/sizes.toml
 	$(PY) -m dhalayoutkit.sizing.study
 
 clean:
