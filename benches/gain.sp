@@ -12,9 +12,10 @@
 .param nominal_db = {6*min(gain_code, 4)}
 
 * The kit's res_xhigh_po body turns negative some tens of volts across a unit, and
-* Newton from all nodes at 0 V can settle on such a state (outputs volts outside the
-* rails) in some mismatch samples; the outputs' start near X's level rules it out.
-.nodeset v(outp)={vdd/2 + 0.2} v(outn)={vdd/2 + 0.2}
+* Newton from all nodes at 0 V can settle where such bodies feed the block (outputs
+* a volt below ground), or overflow the body's expression on the way. The operating
+* point is therefore found by source stepping alone, from the supply at zero up.
+.options noopiter gminsteps=0
 
 xdut vdd 0 inp inn outp outn g2 g1 g0 bridge_pga
 vsup vdd 0 {vdd}

@@ -43,7 +43,7 @@ REF_N = Description(NFET, 8, 4)              # MN_A and MN_B, one unit
 START_PULL = Description(PFET, 0.42, 20)     # always on, a weak pull-up
 START_SENSE = Description(NFET, 4, 0.5)
 START_KICK = Description(NFET, 0.42, 1)      # the start-up device
-VCAS_DIODE = Description(NFET, 4, 1)
+VCAS_R = Description(RES, 0.69, 45)            # the cascode gate, about 0.15 V at the reference current
 CM_FOLLOWER = Description(NFET, 1, 1)
 CM_PAIR = Description(PFET, 8, 1)
 CM_MIRROR = Description(NFET, 2, 2)
@@ -255,7 +255,9 @@ def reference(n: Lines, s: Sizes, dev: dict):
     n.mos("BN4", scaled(REF_N, ratio), "pbl", "nb", "VSS", "VSS")
     n.mos("BP4", load, "pbl", "pbl", "VDD", "VDD")
     n.mos("BP3", REF_P, "vcas", "pb", "VDD", "VDD")
-    n.mos("BN3", VCAS_DIODE, "vcas", "vcas", "VSS", "VSS")
+    # The native cascode's VGS runs from -0.17 to -0.03 V over the grid while the
+    # reference current rises with temperature; the two keep M3's drain near 0.25 V.
+    n.res("RVC", VCAS_R, "vcas", "VSS")
 
 
 def cmfb(n: Lines, s: Sizes, dev: dict):
