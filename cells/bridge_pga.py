@@ -41,11 +41,12 @@ REF_K = 4                        # MP_B is K times MP_A
 REF_P = Description(PFET, 2, 4)              # MP_A, one unit
 REF_N = Description(NFET, 8, 4)              # MN_A and MN_B, one unit
 START_PULL = Description(PFET, 0.42, 20)     # always on, a weak pull-up
-START_SENSE = Description(NFET, 4, 0.5)
+START_SENSE = Description(NFET, 5, 0.5, 4)
 START_KICK = Description(NFET, 0.42, 1)      # the start-up device
 VCAS_R = Description(RES, 0.69, 45)            # the cascode gate, about 0.15 V at the reference current
-CM_FOLLOWER = Description(NFET, 1, 1)
-CM_PAIR = Description(PFET, 8, 1)
+CM_FOLLOWER = Description(NFET, 4, 1)
+CM_PAIR = Description(PFET, 8, 1, 2)
+CM_TAIL = Description(PFET, 8, 2)
 CM_MIRROR = Description(NFET, 2, 2)
 LOAD_EXCESS = 1.25               # the loads' fixed current over M3's; the CMFB sinks the rest
 SINK_LIMIT = 1.6                 # the CMFB sink's most current over its nominal
@@ -265,8 +266,12 @@ def cmfb(n: Lines, s: Sizes, dev: dict):
     for net, follower in (("xp", "xsp"), ("xn", "xsn"), ("OUTP", "osp"), ("OUTN", "osn")):
         n.mos(f"F{follower.upper()}", CM_FOLLOWER, "VDD", net, follower, "VSS")
         n.mos(f"S{follower.upper()}", REF_N, follower, "nb", "VSS", "VSS")
-    n.mos("CTA", REF_P, "cta", "pb", "VDD", "VDD")
-    n.mos("CTB", REF_P, "ctb", "pb", "VDD", "VDD")
+    # the tails mirror a wide diode, not the reference's strongly inverted REF_P,
+    # to keep their VDSsat low enough for the pairs at sf, -40 C, 1.4 V
+    n.mos("BN5", REF_N, "pbt", "nb", "VSS", "VSS")
+    n.mos("BP5", CM_TAIL, "pbt", "pbt", "VDD", "VDD")
+    n.mos("CTA", CM_TAIL, "cta", "pbt", "VDD", "VDD")
+    n.mos("CTB", CM_TAIL, "ctb", "pbt", "VDD", "VDD")
     n.mos("CA1", CM_PAIR, "cl", "osp", "cta", "cta")
     n.mos("CA2", CM_PAIR, "cmfb", "xsp", "cta", "cta")
     n.mos("CB1", CM_PAIR, "cl", "osn", "ctb", "ctb")

@@ -168,7 +168,7 @@ def every_code_deck(netlist: Path) -> str:
         ".temp 27",
         f".param vdd={VDD}",
         f".include {netlist}",
-        ".nodeset v(outp)={vdd/2 + 0.2} v(outn)={vdd/2 + 0.2}",
+        ".options noopiter gminsteps=0",
         "xdut vdd 0 inp inn outp outn g2 g1 g0 bridge_pga",
         "vsup vdd 0 {vdd}",
         "vinp inp 0 dc {vdd/2} ac 0.5",

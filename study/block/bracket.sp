@@ -7,7 +7,9 @@
 .param b1 = {floor(gain_code/2) - 2*floor(gain_code/4)}
 .param b0 = {gain_code - 2*floor(gain_code/2)}
 
-.nodeset v(outp)={vdd/2 + 0.2} v(outn)={vdd/2 + 0.2}
+* source stepping alone finds the operating point; plain Newton can settle where
+* the res_xhigh_po bodies' voltage coefficient puts the outputs a volt below ground
+.options noopiter gminsteps=0
 
 xdut vdd 0 inp inn outp outn g2 g1 g0 bridge_pga
 vsup vdd 0 {vdd}

@@ -3,9 +3,9 @@
 * writes the block's netlist beside this deck as bridge_pga.spice.
 .include bridge_pga.spice
 
-* Newton from all nodes at 0 V can settle with the outputs far outside the rails
-* (the res_xhigh_po body's voltage coefficient), so the outputs start near X.
-.nodeset v(outp)={vdd/2 + 0.2} v(outn)={vdd/2 + 0.2}
+* source stepping alone finds the operating point; plain Newton can settle where
+* the res_xhigh_po bodies' voltage coefficient puts the outputs a volt below ground
+.options noopiter gminsteps=0
 
 xdut vdd 0 inp inn outp outn g2 g1 g0 bridge_pga
 vsup vdd 0 {vdd}

@@ -4,7 +4,9 @@
 .include bridge_pga.spice
 .param ramp = 10u
 
-.nodeset v(outp)={vdd/2 + 0.2} v(outn)={vdd/2 + 0.2}
+* source stepping alone finds the operating point; plain Newton can settle where
+* the res_xhigh_po bodies' voltage coefficient puts the outputs a volt below ground
+.options noopiter gminsteps=0
 
 * SUPPLY AND INPUTS
 * The .tran starts from the pwl values at 0 and the .op takes the dc values.
