@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -27,7 +26,7 @@ RES, MIM = "res_xhigh_po", "cap_mim_m3_1"
 UNIT_W = 1.41
 HEAD_OHM = 188.2                 # one head at w = 1.41 um, as the study cell's lxhp
 SHEET_OHM = 2000.0
-POLY_CD = 0.028                  # sw_polycd of the body's width, per side
+POLY_CD = 0.028                  # the model's 0.056 um width offset, per side
 RS_SERIES = 6
 RF_SERIES = 4
 
@@ -37,13 +36,14 @@ RS_GROUPS = (1, 2, 4, 8)
 # SUPPORT CIRCUITS
 # The sizes below are the block's own: the constant-gm reference, its copies,
 # the cascode gate, the CMFB amplifier and the decoder's gates.
-REF_K = 4                        # MP_B is K times MP_A
-REF_P = Description(PFET, 2, 4)              # MP_A, one unit
-REF_N = Description(NFET, 8, 4)              # MN_A and MN_B, one unit
+REF_K = 4                        # RPB is K units of RPA
+REF_P = Description(PFET, 2, 4)              # RPA, one unit
+REF_N = Description(NFET, 8, 4)              # RNA and RNB
+REF_R = Description(RES, 0.69, 26.5)
 START_PULL = Description(PFET, 0.42, 20)     # always on, a weak pull-up
 START_SENSE = Description(NFET, 5, 0.5, 4)
 START_KICK = Description(NFET, 0.42, 1)      # the start-up device
-VCAS_R = Description(RES, 0.69, 45)            # the cascode gate, about 0.15 V at the reference current
+VCAS_R = Description(RES, 0.69, 45)          # the cascode gate, about 0.15 V at the reference current
 CM_FOLLOWER = Description(NFET, 4, 1)
 CM_PAIR = Description(PFET, 8, 1, 2)
 CM_TAIL = Description(PFET, 8, 2)
@@ -231,7 +231,7 @@ def decoder() -> str:
 
 def reference(n: Lines, s: Sizes, dev: dict):
     i = currents(s)
-    n.comment("REFERENCE: constant gm, MP_B's source through RREF to VDD, its well at its source")
+    n.comment("REFERENCE: constant gm, RPB's source through RREF to VDD, its well at its source")
     n.mos("RPA", REF_P, "pb", "pb", "VDD", "VDD")
     n.mos("RPB", Description(PFET, REF_P.w, REF_P.l, REF_K), "nb", "pb", "rsrc", "rsrc")
     rref = reference_resistor(s)
@@ -288,8 +288,8 @@ def cmfb(n: Lines, s: Sizes, dev: dict):
 
 
 def reference_resistor(s: Sizes) -> list:
-    """RREF as units of the resistor unit, nearest the constant-gm value."""
-    return [Description(RES, 0.69, 26.5)] * 2
+    """RREF: two bodies of 0.69 x 26.5 um, 167 kOhm, which set the reference near i1/4 at tt."""
+    return [REF_R] * 2
 
 
 def netlist(s: Sizes) -> str:

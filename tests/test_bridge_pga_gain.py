@@ -168,7 +168,7 @@ def every_code_deck(netlist: Path) -> str:
         ".temp 27",
         f".param vdd={VDD}",
         f".include {netlist}",
-        ".options noopiter gminsteps=0",
+        ".options method=gear",
         "xdut vdd 0 inp inn outp outn g2 g1 g0 bridge_pga",
         "vsup vdd 0 {vdd}",
         "vinp inp 0 dc {vdd/2} ac 0.5",
@@ -180,11 +180,12 @@ def every_code_deck(netlist: Path) -> str:
         "cloadn outn 0 2p",
         ".control",
         "set num_threads=1",
+        "optran 0 0 0 200n 30u 10u",
     ]
     for code in CODES:
         for bit, source in zip((4, 2, 1), ("vg2", "vg1", "vg0")):
             lines.append(f"alter {source} dc = {VDD if code & bit else 0}")
-        # ac solves the operating point first, as the bench's op does
+        # each ac reaches its operating point by the bench's ramped transient
         lines += ["ac lin 1 1e3 1e3",
                   f"let gain{code} = mag(v(outp) - v(outn))",
                   f'echo "gain.{code} = $&gain{code}"']

@@ -7,9 +7,10 @@
 .param b1 = {floor(gain_code/2) - 2*floor(gain_code/4)}
 .param b0 = {gain_code - 2*floor(gain_code/2)}
 
-* source stepping alone finds the operating point; plain Newton can settle where
-* the res_xhigh_po bodies' voltage coefficient puts the outputs a volt below ground
-.options noopiter gminsteps=0
+* the operating point comes from a ramped transient (optran), as in benches/gain.sp:
+* Newton can settle where the res_xhigh_po bodies' voltage coefficient puts the
+* outputs a volt below ground
+.options method=gear
 
 xdut vdd 0 inp inn outp outn g2 g1 g0 bridge_pga
 vsup vdd 0 {vdd}
@@ -23,6 +24,7 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
+optran 0 0 0 200n 30u 10u
 op
 
 * every node of the solution, for the runner's range check

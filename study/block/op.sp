@@ -3,9 +3,10 @@
 * writes the block's netlist beside this deck as bridge_pga.spice.
 .include bridge_pga.spice
 
-* source stepping alone finds the operating point; plain Newton can settle where
-* the res_xhigh_po bodies' voltage coefficient puts the outputs a volt below ground
-.options noopiter gminsteps=0
+* the operating point comes from a ramped transient (optran), as in benches/gain.sp:
+* Newton can settle where the res_xhigh_po bodies' voltage coefficient puts the
+* outputs a volt below ground
+.options method=gear
 
 xdut vdd 0 inp inn outp outn g2 g1 g0 bridge_pga
 vsup vdd 0 {vdd}
@@ -19,6 +20,7 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
+optran 0 0 0 200n 30u 10u
 op
 let iref = @m.xdut.xrpa.msky130_fd_pr__pfet_01v8_lvt[id]
 let vsg_a = v(vdd) - v(xdut.pb)
