@@ -31,18 +31,30 @@ set num_threads=1
 * Newton, gmin stepping and source stepping from all nodes at 0 V each settled on
 * states fed by such bodies (outputs a volt outside the rails) or overflowed the
 * body's expression, in some runs of the grid and the mismatch samples. A transient
-* with the supply ramped over 10 us, as the block powers up, does not pass there.
-* Gear integration keeps trapezoidal ringing out of the supply current it reports;
-* 200 ns steps hung or settled wrong in two runs of the grid, 100 ns in none of them.
+* with the supply ramped over 10 us, as the block powers up, did so in about one run
+* in a hundred, at other runs for other time steps, so a point outside the rails is
+* tried again with 150 ns and then 70 ns steps, and the .ac takes the step that held.
+* Gear integration keeps trapezoidal ringing out of the supply current it reports.
 optran 0 0 0 100n 30u 10u
 op
+let inside = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (i(vsup) lt 0)
+set inside = "$&inside"
+if $inside = 0
+  optran 0 0 0 150n 30u 10u
+  op
+  let inside = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (i(vsup) lt 0)
+  set inside = "$&inside"
+end
+if $inside = 0
+  optran 0 0 0 70n 30u 10u
+  op
+  let inside = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (i(vsup) lt 0)
+  set inside = "$&inside"
+end
 let idd = -i(vsup)*1e6
 let nomdb = v(nom)
 set idd_ua = "$&idd"
 set nominal = "$&nomdb"
-* a point outside the rails prints no figure, so the run gives no value
-let inside = (idd gt 0) & (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd))
-set inside = "$&inside"
 
 * GAIN AND BANDWIDTH
 ac dec 10 100 1e8
@@ -51,6 +63,7 @@ meas ac g1k find gd at=1e3
 let err = g1k - $nominal
 let edge = g1k - 3
 meas ac bw when gd=$&edge fall=1
+* a point outside the rails after three tries prints no figure, so the run gives no value
 if $inside
   echo "err_db = $&err"
   echo "bw_hz = $&bw"

@@ -37,8 +37,13 @@ repository yet. The sizing study's figures below come from the run of
      - open, part 3
    * - R4
      - the output load near triode eats the gain
-     - the study's headroom table (node O); spec gain_error
-     - open, part 3
+     - the block's schematic (issue 16): the load ML carries a fixed current
+       from a replica and the CMFB sinks the rest at the cascode node, so O
+       sits at X's level. ``signoff run signoff/bridge_pga.toml`` runs the gain
+       bench at every code, corner, temperature and supply: RUN_GAIN. The
+       bracket study (``study/block/bracket.md``) prints every current
+       source's and cascode's saturation margin at -40 and 125 C
+     - gain rows run on the schematic; gain_error open at 125 C, 1.4 V (pending)
    * - R5
      - the uncascoded source at X limits CMRR under mismatch
      - ``study/report.md``, section (15) to (17): with half n's X source 2 %
@@ -129,10 +134,12 @@ repository yet. The sizing study's figures below come from the run of
      - covered for the study; the noise bench open, part 3
    * - R15
      - code 0 takes away the CMFB's sense or its range
-     - the study cell opens Rs at code 0 in both schemes and senses X and O by
-       an ideal CMFB; the block's schematic step (issue 16) owes the gain and
-       cmrr benches at code 0 and its CMFB loop figure
-     - open, the block's schematic step
+     - the block opens Rs at code 0 (every switch off, ``bridge_pga_decoder``'s
+       truth table held by ``tests/test_bridge_pga_netlist.py``) and senses X and
+       O by the gates of four followers, which no code opens. The gain bench at
+       code 0 over the grid: RUN_CODE0. The CMFB loop's own figure comes with
+       the loop bench
+     - gain at code 0 run; the CMFB loop figure open (loop bench)
    * - R16
      - a fixed shift across a switched Rf costs shift/Rf of current
      - ``study/report.md``, design table "Switching": the DC current in Rf and
@@ -151,8 +158,9 @@ repository yet. The sizing study's figures below come from the run of
    * - R18
      - CI would build the views made from measured results before the run that
        measures them
-     - ``.ci/run`` makes only the views signoff reads (``make views``: GDS,
-       netlists, LEF, matched sets), runs no ``make pex`` before signoff, and
-       no view is yet made from signoff's report
-     - covered for today's views; the Verilog-A and datasheet stages are the
-       block's steps (issue 16 on)
+     - ``.ci/run`` makes the views signoff reads (``make views``: GDS,
+       netlists, LEF, matched sets and ``build/study/sizes.toml`` from the
+       search), runs ``signoff run`` on both designs, and only then the tests;
+       no view is made from signoff's report yet, and no ``make pex`` runs
+       before signoff. Stage times of the run on a clean clone: RUN_CI
+     - covered for today's views; the Verilog-A and datasheet stages are later steps

@@ -15,8 +15,9 @@ alone. The specification is the pair of locked limits files in `signoff/`.
 
 Each makes its own set-up: a venv in `.venv` over the system's Python 3.11
 (klayout comes from there), with what `pyproject.toml` names and the machine
-lacks. `bash .ci/run` is what CI runs: both, with stage times, and the pending
-list printed whole.
+lacks. `bash .ci/run` is what CI runs: the views signoff reads (the sizing
+search included), `signoff run` on both designs, then the tests, with stage
+times, and the pending list printed whole.
 
 ## Sign-off
 
@@ -355,10 +356,14 @@ generator. It runs `make search` first. `make search` builds tables of the kit's
 devices (`make lut`, under `build/lut`), draws 20,000 random size vectors with a
 fixed seed over each of two range tables, filters them with the expressions
 held below, runs ngspice on the best candidates, runs the design tables on the
-chosen one and writes `study/sizes.toml`. Both generated files record a digest
-of the sources they were made from, and a test fails when a source has changed
-since, so CI does not rerun the study (its run that made the committed files took
-1021 s on two cores, `taskset -c 4,5`).
+chosen one and writes `build/study/sizes.toml`; `make study` copies it to
+`study/sizes.toml`. Both generated files record a digest of the sources they
+were made from, and a test fails when a source has changed since. CI reruns
+the search (it took 889 s under `taskset -c 6,7` and wrote the committed file
+byte for byte), and signoff's `[[rebuilt]]` check in `signoff/bridge_pga.toml`
+holds the committed sizes equal to it. CI does not rerun the expressions and
+the report (the run that made the committed files took 1021 s on two cores,
+`taskset -c 4,5`).
 
 | file | what it holds |
 |---|---|
@@ -390,3 +395,63 @@ The figures below are from that run (study/report.md).
   at 24 dB is 21.2, 25.2 and 31.5 nV/rtHz at -40, 27 and 125 C. The supply
   current at ff, 125 C, 1.6 V is 81 uA, or 129 uA with the reference's
   resistor scaled by its temperature coefficients.
+
+## bridge_pga at the schematic stage
+
+`cells/bridge_pga.py` describes the block from `study/sizes.toml` and writes its
+schematic, `build/spice/bridge_pga.spice`, through `make netlists` with the
+package's netlist writer. Every element is one of the kit's five devices at a
+legal size (`make checks` runs `python -m dhalayoutkit.checks.ideal` on it), and
+no pin takes a bias current. There is no layout yet, so signoff judges the block
+on this schematic (`signoff/bridge_pga.toml`, `layout = ""`).
+
+| pin | meaning |
+|---|---|
+| VDD, VSS | 1.4 to 1.6 V supply |
+| INP, INN | differential input, common mode VDD/2 |
+| OUTP, OUTN | differential output |
+| G2 G1 G0 | gain code at CMOS levels: 0 to 4 give 0, 6, 12, 18, 24 dB, 5 to 7 give 24 dB |
+
+| part | devices | sizes from |
+|---|---|---|
+| each half | M1 (166 fingers of 6.125/0.5 um, n-well at X), M1's sink MD, the X source MX, M2, M3 as alpha = 6 units of M2, six native cascodes M4, the load ML, and Rf | `study/sizes.toml`, on the 5 nm grid |
+| Rs | 15 conductance units between the X nodes, each six res_xhigh_po units of 1.41 x 6.87 um with a pfet_01v8_lvt switch of 4 x 8/0.35 um in the middle; 1, 3, 7 and 15 units conduct at codes 1 to 4, none at code 0 | the unit is a sixth of the sizes' Rs unit |
+| Rf | four units of the same kind in series from O to X, 1.7 % above the sizes' rf_ohm | the description |
+| decoder | `bridge_pga_decoder`: NOR3, NOR2, an AOI21 and an inverter of nfet_01v8_lvt 1/0.15 um and pfet_01v8_lvt 2/0.35 um; SWBk is low from code k up | the description |
+| reference | a constant-gm cell: pfet diode RPA (2/4 um), RPB of four such units with its source through RREF (two 0.69 x 26.5 um bodies, 167 kOhm) to VDD and its well at its source, an nfet 8/4 um mirror; start-up RSP, RSS, RSK | the description, sized for i1/4 at tt |
+| bias copies | M1's sinks from a diode like MD carrying i1, the X sources from a 1/8 replica, the loads from a one-finger replica carrying 1.25 alpha i2 over 17, the cascode gate from the reference current in a 0.69 x 45 um body (0.15 V at tt) | the description |
+| CMFB | nfet followers on X and O, two pfet pairs comparing O with X (a differential difference amplifier) into an nfet mirror, output net `cmfb` on a 30 x 30 um MIM to VSS, and a sink MC at each half's cascode node, capped by MCL | the description |
+| output capacitors | two 30 x 30 um MIM units from each output to VSS, which damp the Rf loop at code 0 | the description |
+
+Where the block departs from the study's sizes:
+
+- O sits at X's level. The sizes' 5.6 mV shift is not drawn; the CMFB's own
+  offset decides the DC current in Rf (O from 13 mV below X at fs, 125 C,
+  1.4 V to 8 mV above it at ss, -40 C, 1.6 V, in `study/block/bracket.md`).
+- The cascode gate is not the study's 0.022 V. A resistor on the reference
+  current keeps M3's drain near 0.25 V, because the native cascode's VGS runs
+  from -0.17 to -0.03 V over the grid.
+- The loads carry a fixed current 25 % above M3's, and the CMFB sinks the rest
+  at the cascode node. A CMFB that drives the load gates needs its pairs' drains
+  below X less a VGS at sf, -40 C, 1.4 V, where the load gate sits at 0.63 V.
+- Rf is four sixths of the sizes' Rs unit, 40.8 kOhm against 40.1 kOhm, so
+  that Rs and Rf are made of one unit.
+- The support circuits' sizes (reference, copies, CMFB, decoder, output
+  capacitors) are constants of the description, not outputs of the search.
+
+The gain bench, `benches/gain.sp`, reaches the operating point by a transient
+with the supply ramped over 10 us (`optran`), reads the supply current 1 us into
+a transient from it, and runs `.ac` with 2 pF on each output. The kit's
+res_xhigh_po body turns negative some tens of volts across a unit, and ngspice's
+Newton, gmin stepping and source stepping each settled on such a state in some
+runs of the grid or the mismatch samples (outputs a volt below ground and a
+negative supply current). A transient from 0 V does not pass through those states.
+
+FIGURES
+
+Study decks of the block live under `study/block/` (a folder the sizing digest
+does not read): `op.sp` and `reference.py` hold the reference against its hand
+value, `startup.sp` starts the block from all nodes at 0 V with and without the
+start-up device, and `bracket.py` runs the block with every res_xhigh_po body
+scaled by its model's temperature coefficients (finding R13), writing
+`study/block/bracket.md`.
