@@ -40,7 +40,9 @@ repository yet. The sizing study's figures below come from the run of
      - the block's schematic (issue 16): the load ML carries a fixed current
        from a replica and the CMFB sinks the rest at the cascode node, so O
        sits at X's level. ``signoff run signoff/bridge_pga.toml`` runs the gain
-       bench at every code, corner, temperature and supply: RUN_GAIN. The
+       bench at every code, corner, temperature and supply: the worst error is
+       -3.80 dB (fs, 125 C, 1.4 V, code 4), and 7 of 150 runs miss -1 dB, all
+       at fs or ff, 125 C, where M1 nears or leaves saturation, not the load. The
        bracket study (``study/block/bracket.md``) prints every current
        source's and cascode's saturation margin at -40 and 125 C
      - gain rows run on the schematic; gain_error open at 125 C, 1.4 V (pending)
@@ -73,8 +75,16 @@ repository yet. The sizing study's figures below come from the run of
      - probe and study done; the block's loop bench and the fault open, part 3
    * - R8
      - the startup bench cannot see a block that never starts
-     - fault startup_removed; spec startup_time
-     - open, part 3
+     - the study deck ``study/block/startup.sp`` (``tests/test_reference.py``)
+       ramps VDD from all nodes at 0 V: at tt the reference reaches its .op
+       current (1.071 uA at 100 us, ``python -m study.block.reference
+       startup``), and a copy without the start-up device RSK reads 6.1 pA at
+       100 us. Without RSK an earlier version of the block still started by
+       leakage, at about 0.86 ms at tt and during the ramp at ff, 125 C, 1.6 V
+       (hand runs, not repeated on this version), so the fault startup_removed
+       may catch it at tt only. The startup bench and the
+       fault come with the next step
+     - study deck run; fault startup_removed and spec startup_time open
    * - R9
      - a wildcard pending row hides a row met once and missed later
      - the lock check of every ``signoff run`` in ``.ci/run``: the project's
@@ -116,12 +126,16 @@ repository yet. The sizing study's figures below come from the run of
      - held; open, part 3 (the loop bench is not built)
    * - R13
      - ngspice drops the res_xhigh_po body's temperature coefficients
-     - ``study/report.md``, design table "Supply current": the chosen cell at
-       ff, 125 C, 1.6 V with the bias currents as ngspice has them and scaled
-       by 1/R^2 and 1/R for the body's tc1 and tc2 from the kit's
-       ``.model resbody`` (81.1 uA flat, 129.3 uA by 1/R^2, 102.2 uA by 1/R); the headroom at 125 C in the same
-       bracket. The reference itself is the block's (issue 16)
-     - estimate done; the reference's own run open, part 3
+     - ``study/report.md``, design table "Supply current": the study cell in
+       the bracket (81.1 uA flat, 129.3 uA by 1/R^2 at ff, 125 C, 1.6 V). The
+       block's own reference in the bracket: ``study/block/bracket.md``
+       (``python -m study.block.bracket``) scales every body by its model's tc1
+       and tc2 at the nominal sheet resistance: 201.8 uA at ff, 125 C, 1.6 V,
+       code 4 (144.0 uA flat) and 218.7 uA at most, under 300 uA; X keeps
+       0.219 V of room at sf, -40 C, 1.4 V. M1's sink falls out of saturation
+       there (-23 mV at sf, 125 C, 1.6 V). The resistor's low and high sheets
+       were not bracketed
+     - supply held in the bracket; MD's margin open
    * - R14
      - ngspice gives the res_xhigh_po body no thermal noise
      - ``tests/test_sizing_study.py`` holds one 1.41 x 5.7 um unit with its
@@ -137,7 +151,9 @@ repository yet. The sizing study's figures below come from the run of
      - the block opens Rs at code 0 (every switch off, ``bridge_pga_decoder``'s
        truth table held by ``tests/test_bridge_pga_netlist.py``) and senses X and
        O by the gates of four followers, which no code opens. The gain bench at
-       code 0 over the grid: RUN_CODE0. The CMFB loop's own figure comes with
+       code 0 over the grid reads -2.50 dB at fs, 125 C, 1.4 V (M1 out of
+       saturation there) and -0.81 to -0.21 dB everywhere else, so the sense
+       works at code 0. The CMFB loop's own figure comes with
        the loop bench
      - gain at code 0 run; the CMFB loop figure open (loop bench)
    * - R16

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cells import bridge_pga
+from dhalayoutkit.sizing.study import kit_library
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK = ROOT / "study" / "block"
@@ -28,14 +28,6 @@ SUPPLIES = (1.4, 1.6)
 
 
 # NGSPICE RUNS
-def kit_library():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "sky130A" / "libs.tech" / "combined" / "continuous" / "sky130.lib.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no kit library at {path}")
-    return path
-
-
 def block_netlist(folder, without_rsk=False):
     """The block's netlist as `python -m cells.bridge_pga spice` writes it, in folder;
     without_rsk drops the start-up device's line from that copy."""

@@ -440,14 +440,46 @@ Where the block departs from the study's sizes:
   capacitors) are constants of the description, not outputs of the search.
 
 The gain bench, `benches/gain.sp`, reaches the operating point by a transient
-with the supply ramped over 10 us (`optran`), reads the supply current 1 us into
-a transient from it, and runs `.ac` with 2 pF on each output. The kit's
-res_xhigh_po body turns negative some tens of volts across a unit, and ngspice's
-Newton, gmin stepping and source stepping each settled on such a state in some
-runs of the grid or the mismatch samples (outputs a volt below ground and a
-negative supply current). A transient from 0 V does not pass through those states.
+with the supply ramped over 10 us (`optran`, gear integration), then runs `.ac`
+with 2 pF on each output. The kit's res_xhigh_po body turns negative some tens
+of volts across a unit, and ngspice's Newton, gmin stepping and source stepping
+each settled on such a state in some runs of the grid or the mismatch samples
+(outputs a volt below ground and a negative supply current). The ramped
+transient did so in about one run in a hundred, at other runs for other time
+steps, so the bench tries a point outside the rails again with two other steps
+and prints no figure if all three fail. In the signoff run below, 4 of 300
+runs needed the second step and none the third.
 
-FIGURES
+The figures of `signoff run signoff/bridge_pga.toml` on this schematic (taskset
+-c 4,5, 300 runs of the gain bench; each row's worst over every corner, -40, 27
+and 125 C, 1.4 and 1.6 V, and over 30 mismatch samples at tt):
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| gain_error, code 0 | -1 to 1 dB | -2.503 dB | fs, 125 C, 1.4 V | missed |
+| gain_error, code 1 | -1 to 1 dB | -2.364 dB | fs, 125 C, 1.4 V | missed |
+| gain_error, code 2 | -1 to 1 dB | -2.485 dB | fs, 125 C, 1.4 V | missed |
+| gain_error, code 3 | -1 to 1 dB | -2.914 dB | fs, 125 C, 1.4 V | missed |
+| gain_error, code 4 | -1 to 1 dB | -3.800 dB | fs, 125 C, 1.4 V | missed |
+| gain_error_mismatch | -1 to 1 dB | -0.357 dB | code 4, sample 12 | met |
+| bandwidth_24db | at least 1 MHz | 2.27 MHz | ss, -40 C, 1.4 V | met |
+| supply_current | at most 300 uA | 179.5 uA | ff, 125 C, 1.6 V, code 4 | met |
+
+Seven runs of 150 miss gain_error, all at 125 C: fs at 1.4 V at every code, ff
+at 1.4 V and fs at 1.6 V at code 4 (-1.12 and -1.04 dB). There M1's |VTH| falls
+to 0.05 V, X to 0.58 V with the inputs at 0.7 V, M1's drain sits at M2's VGS
+(0.50 V), and M1 leaves saturation (VSD 0.08 V, gds a third of gm). The other
+143 runs lie within -0.81 dB (fs, 125 C, 1.6 V, code 0). The study's search
+checks M1's room only at sf, -40 C. A trial of it with that room also checked at
+fs and ff, 125 C, 1.4 V kept none of its 20,000 vectors, so the search and the
+sizes stay as committed; the next attempt decouples M1's drain from M2's gate.
+
+The supply current in the resistor's temperature bracket (finding R13,
+`study/block/bracket.md`, nominal sheet resistance) is 201.8 uA at ff, 125 C,
+1.6 V, code 4 (144.0 uA as ngspice simulates it) and 218.7 uA at most (fs,
+125 C, 1.6 V). Its saturation margins there fall below 50 mV for M1's sink MD
+(-23 mV at sf, 125 C, 1.6 V), and the CMFB sink MC runs in triode at ss, -40 C,
+1.6 V (-62 mV flat).
 
 Study decks of the block live under `study/block/` (a folder the sizing digest
 does not read): `op.sp` and `reference.py` hold the reference against its hand
