@@ -481,6 +481,20 @@ The supply current in the resistor's temperature bracket (finding R13,
 (-23 mV at sf, 125 C, 1.6 V), and the CMFB sink MC runs in triode at ss, -40 C,
 1.6 V (-62 mV flat).
 
+The fault rf_half_units (`tests/faults/rf_half_units.patch`, Rf drawn with two
+units in place of four) is applied to a copy by `tests/test_bridge_pga_gain.py`,
+whose law check then misses at codes 1 to 7 (2.5 to 5.4 dB short). As a signoff
+fault on gain_error_mismatch it was not counted as caught: 5 of the 150 runs on
+the halved-Rf copy hung past the bench's 3 minutes. It stays on the pending list.
+
+Tests of the block: `tests/test_bridge_pga_netlist.py` (no ideal element and
+legal sizes in the written netlist, a planted 1 kOhm resistor and each other
+kind of ideal element refused, the decoder's truth table from ngspice),
+`tests/test_bridge_pga_gain.py` (the gain at every code against the law with
+the drawn unit counts, and the gain bench's arithmetic on an ideal stand-in),
+`tests/test_reference.py` (the reference against its hand value, the start-up
+deck with and without RSK) and `tests/test_bracket.py`.
+
 Study decks of the block live under `study/block/` (a folder the sizing digest
 does not read): `op.sp` and `reference.py` hold the reference against its hand
 value, `startup.sp` starts the block from all nodes at 0 V with and without the
