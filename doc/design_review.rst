@@ -178,5 +178,8 @@ repository yet. The sizing study's figures below come from the run of
        netlists, LEF, matched sets and ``build/study/sizes.toml`` from the
        search), runs ``signoff run`` on both designs, and only then the tests;
        no view is made from signoff's report yet, and no ``make pex`` runs
-       before signoff. Stage times of the run on a clean clone: RUN_CI
+       before signoff. Stage times of the run on a clean clone of 6ededa0 under
+       ``taskset -c 0,1`` with an empty HOME: install 21 s, build 980 s (the
+       search most of it), checks 18 s, bridge_pga 813 s, primitives 407 s, test
+       162 s, 2401 s in all
      - covered for today's views; the Verilog-A and datasheet stages are later steps

@@ -447,12 +447,13 @@ each settled on such a state in some runs of the grid or the mismatch samples
 (outputs a volt below ground and a negative supply current). The ramped
 transient did so in about one run in a hundred, at other runs for other time
 steps, so the bench tries a point outside the rails again with two other steps
-and prints no figure if all three fail. In the signoff run below, 4 of 300
-runs needed the second step and none the third.
+and prints no figure if all three fail. In the run below, 4 of 300 runs
+needed the second step and none the third.
 
-The figures of `signoff run signoff/bridge_pga.toml` on this schematic (taskset
--c 4,5, 300 runs of the gain bench; each row's worst over every corner, -40, 27
-and 125 C, 1.4 and 1.6 V, and over 30 mismatch samples at tt):
+The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
+`.ci/run` on a clean clone under `taskset -c 0,1` (300 runs of the gain bench in
+813 s; each row's worst over every corner, -40, 27 and 125 C, 1.4 and 1.6 V, and
+over 30 mismatch samples at tt):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
