@@ -50,6 +50,7 @@ CM_TAIL = Description(PFET, 8, 2)
 CM_MIRROR = Description(NFET, 2, 2)
 LOAD_EXCESS = 1.25               # the loads' fixed current over M3's; the CMFB sinks the rest
 SINK_LIMIT = 1.6                 # the CMFB sink's most current over its nominal
+MCL_AREA = 2                     # MCL's W and L over the mirror's
 CM_CAP = Description(MIM, 30, 30)
 OUT_CAP = Description(MIM, 30, 30)
 OUT_CAPS = 2                     # MIM units from each output to VSS
@@ -282,6 +283,9 @@ def cmfb(n: Lines, s: Sizes, dev: dict):
     # MC's current is capped by MCL: with X and O low the followers are off, and an
     # uncapped MC holds O down against the loads, a second operating point
     cap = scaled(REF_N, SINK_LIMIT * (LOAD_EXCESS - 1) * s["alpha"] * s["i2"] / currents(s)["iref"])
+    # MCL's VTH moves the CMFB's correction unequally between the halves, so it is
+    # drawn at twice that W and L: the same cap with a quarter of the variance
+    cap = Description(cap.device, snap(MCL_AREA * cap.w), MCL_AREA * cap.l, cap.fingers)
     for h, _, _ in HALVES:
         n.mos(f"MC{h}", dev["m2"], f"c{h}", "cmfb", f"mc{h}", "VSS")
         n.mos(f"MCL{h}", cap, f"mc{h}", "nb", "VSS", "VSS")

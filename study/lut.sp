@@ -30,6 +30,8 @@ vap2000 dp dp2000 0
 xp2000 dp2000 gp 0 bp sky130_fd_pr__pfet_01v8_lvt w={wf*nf} l=2 nf={nf}
 vap4000 dp dp4000 0
 xp4000 dp4000 gp 0 bp sky130_fd_pr__pfet_01v8_lvt w={wf*nf} l=4 nf={nf}
+vap8000 dp dp8000 0
+xp8000 dp8000 gp 0 bp sky130_fd_pr__pfet_01v8_lvt w={wf*nf} l=8 nf={nf}
 van350 dn dn350 0
 xn350 dn350 gn 0 bn sky130_fd_pr__nfet_01v8_lvt w={wf*nf} l=0.35 nf={nf}
 van450 dn dn450 0
@@ -42,6 +44,8 @@ van2000 dn dn2000 0
 xn2000 dn2000 gn 0 bn sky130_fd_pr__nfet_01v8_lvt w={wf*nf} l=2 nf={nf}
 van4000 dn dn4000 0
 xn4000 dn4000 gn 0 bn sky130_fd_pr__nfet_01v8_lvt w={wf*nf} l=4 nf={nf}
+van8000 dn dn8000 0
+xn8000 dn8000 gn 0 bn sky130_fd_pr__nfet_01v8_lvt w={wf*nf} l=8 nf={nf}
 vav500 dn dv500 0
 xv500 dv500 gn 0 bn sky130_fd_pr__nfet_03v3_nvt w={wf*nf} l=0.5 nf={nf}
 vav700 dn dv700 0
@@ -56,19 +60,21 @@ hp500 s3 s2 vap500 1
 hp1000 s4 s3 vap1000 1
 hp2000 s5 s4 vap2000 1
 hp4000 s6 s5 vap4000 1
-hn350 s7 s6 van350 1
-hn450 s8 s7 van450 1
-hn500 s9 s8 van500 1
-hn1000 s10 s9 van1000 1
-hn2000 s11 s10 van2000 1
-hn4000 s12 s11 van4000 1
-hv500 s13 s12 vav500 1
-hv700 s14 s13 vav700 1
-hv900 s15 s14 vav900 1
+hp8000 s7 s6 vap8000 1
+hn350 s8 s7 van350 1
+hn450 s9 s8 van450 1
+hn500 s10 s9 van500 1
+hn1000 s11 s10 van1000 1
+hn2000 s12 s11 van2000 1
+hn4000 s13 s12 van4000 1
+hn8000 s14 s13 van8000 1
+hv500 s15 s14 vav500 1
+hv700 s16 s15 vav700 1
+hv900 s17 s16 vav900 1
 
 .control
 set num_threads=1
-set devices = ( xp350.msky130_fd_pr__pfet_01v8_lvt xp450.msky130_fd_pr__pfet_01v8_lvt xp500.msky130_fd_pr__pfet_01v8_lvt xp1000.msky130_fd_pr__pfet_01v8_lvt xp2000.msky130_fd_pr__pfet_01v8_lvt xp4000.msky130_fd_pr__pfet_01v8_lvt xn350.msky130_fd_pr__nfet_01v8_lvt xn450.msky130_fd_pr__nfet_01v8_lvt xn500.msky130_fd_pr__nfet_01v8_lvt xn1000.msky130_fd_pr__nfet_01v8_lvt xn2000.msky130_fd_pr__nfet_01v8_lvt xn4000.msky130_fd_pr__nfet_01v8_lvt xv500.msky130_fd_pr__nfet_03v3_nvt xv700.msky130_fd_pr__nfet_03v3_nvt xv900.msky130_fd_pr__nfet_03v3_nvt )
+set devices = ( xp350.msky130_fd_pr__pfet_01v8_lvt xp450.msky130_fd_pr__pfet_01v8_lvt xp500.msky130_fd_pr__pfet_01v8_lvt xp1000.msky130_fd_pr__pfet_01v8_lvt xp2000.msky130_fd_pr__pfet_01v8_lvt xp4000.msky130_fd_pr__pfet_01v8_lvt xp8000.msky130_fd_pr__pfet_01v8_lvt xn350.msky130_fd_pr__nfet_01v8_lvt xn450.msky130_fd_pr__nfet_01v8_lvt xn500.msky130_fd_pr__nfet_01v8_lvt xn1000.msky130_fd_pr__nfet_01v8_lvt xn2000.msky130_fd_pr__nfet_01v8_lvt xn4000.msky130_fd_pr__nfet_01v8_lvt xn8000.msky130_fd_pr__nfet_01v8_lvt xv500.msky130_fd_pr__nfet_03v3_nvt xv700.msky130_fd_pr__nfet_03v3_nvt xv900.msky130_fd_pr__nfet_03v3_nvt )
 save gn
 foreach dev $devices
   foreach par id gm gds gmbs vdsat vds vgs vth cgso cgdo cgs cgd cgb capbd capbs
@@ -106,7 +112,7 @@ end
 * held drain through its capacitance, rises with f.
 delete all
 set sqrnoise
-noise v(s15) vg dec 1 10 1e6 1
+noise v(s17) vg dec 1 10 1e6 1
 setplot previous
 let val = frequency
 echo noise frequencies = $&val
@@ -117,7 +123,7 @@ foreach vds 0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.75 0.9
     alter vb dc = -$vsb
     foreach vgs -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1 1.05 1.1 1.15 1.2
       alter vg dc = $vgs
-      noise v(s15) vg dec 1 10 1e6 1
+      noise v(s17) vg dec 1 10 1e6 1
       setplot previous
       foreach dev $devices
         let val = onoise.m.{$dev}

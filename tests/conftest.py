@@ -37,3 +37,15 @@ def printed(stdout, pattern, marker, count):
     if len(found) != count:
         raise RuntimeError(f"ngspice printed {len(found)} figures, not {count}")
     return found
+
+
+FIGURE_NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+def bench_lines(stdout, names):
+    """Each named figure of a bench, printed exactly once as `name = number`."""
+    out = {}
+    for name in names:
+        line = re.compile(rf"^{name} = ({FIGURE_NUMBER})$")
+        out[name] = float(printed(stdout, line, f"{name} =", 1)[0][1])
+    return out

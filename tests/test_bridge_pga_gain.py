@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from cells import bridge_pga
-from conftest import ROOT, printed, run_ngspice
+from conftest import ROOT, bench_lines, printed, run_ngspice
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -252,12 +252,7 @@ ERR_DB = {0: -0.2, 3: 0.5, 4: -0.1, 6: 0.3}
 
 
 def bench_figures(stdout) -> dict:
-    """err_db, bw_hz and idd_ua, each printed exactly once and whole."""
-    out = {}
-    for name in FIGURES:
-        line = re.compile(rf"^{name} = ({NUMBER})$")
-        out[name] = float(printed(stdout, line, f"{name} =", 1)[0][1])
-    return out
+    return bench_lines(stdout, FIGURES)
 
 
 def test_bench_figures_read_all_three():
@@ -290,3 +285,19 @@ def test_gain_bench_arithmetic_on_a_standin(code, tmp_path):
     assert got["err_db"] == pytest.approx(ERR_DB[code], abs=0.01)
     assert got["bw_hz"] == pytest.approx(edge_hz, rel=0.01)
     assert got["idd_ua"] == pytest.approx(VDD / SUPPLY_OHM * 1e6, rel=0.001)
+
+
+@pytest.mark.parametrize("share, live", [(0.2 / VDD - 0.001, False), (0.2 / VDD + 0.001, True)])
+def test_gain_bench_figures_only_from_a_live_point(share, live, tmp_path):
+    # nb just under and just over the live check's 0.2 V
+    deck = (ROOT / "benches" / "gain.sp").read_text()
+    stdout = run_ngspice(deck, f".param vdd={VDD}\n{STANDIN.read_text()}", tmp_path,
+                         tail=f".param gain_code=4\n.param nb_share={share}\n")
+    if live:
+        assert bench_figures(stdout)["err_db"] == pytest.approx(ERR_DB[4], abs=0.01)
+        assert "operating point: stepping gminsteps=0 srcsteps=20," in stdout
+    else:
+        assert "no live operating point by any method: no figure" in stdout
+        assert "operating point: transient 70n," in stdout
+        with pytest.raises(RuntimeError):
+            bench_figures(stdout)

@@ -163,6 +163,31 @@ def test_sizes_refuse_a_non_finite_value(tmp_path):
         search.write_sizes(tmp_path / "s.toml", "test", {"cell": {"w1": float("nan")}})
 
 
+# LENGTHS FOR MISMATCH
+def test_lengthen_scales_width_and_length_alike():
+    longer = search.lengthen(VECTOR, {"x": 4, "2": 2})
+    assert (longer["wx"], longer["lx"]) == (400.0, 16.0)
+    assert (longer["w2"], longer["l2"]) == (8.0, 4.0)
+    assert longer["wx"] / longer["lx"] == VECTOR["wx"] / VECTOR["lx"]
+    assert {k: v for k, v in longer.items() if k not in ("wx", "lx", "w2", "l2")} == \
+        {k: v for k, v in VECTOR.items() if k not in ("wx", "lx", "w2", "l2")}
+
+
+@pytest.mark.parametrize("scale", [{"x": 0}, {"x": -2}, {"x": float("nan")}, {"x": True}, {"q": 2}])
+def test_lengthen_refuses_a_bad_factor_or_name(scale):
+    with pytest.raises(ValueError):
+        search.lengthen(VECTOR, scale)
+
+
+def test_committed_sizes_are_the_chosen_vector_lengthened():
+    import tomllib
+
+    sizes = tomllib.loads((search.ROOT / "study" / "sizes.toml").read_text())
+    vector = sizes["vector"]
+    for name, factor in search.MISMATCH_SCALE.items():
+        assert vector[f"l{name}"] in (factor * l for l in search.RANGES["ours"][f"l{name}"])
+
+
 # THE CHOSEN SIZES: FILTER AGAINST NGSPICE
 def test_chosen_candidate_filter_within_20_percent_of_ngspice(tmp_path):
     import tomllib

@@ -27,8 +27,8 @@ class Kind:
 # The nfet_03v3_nvt of the kit has bins from L = 0.5 to 0.908 um only, so its
 # table stops at 0.9 um.
 KINDS = {
-    "pfet_01v8_lvt": Kind("xp", (0.35, 0.45, 0.5, 1.0, 2.0, 4.0), 0.88),
-    "nfet_01v8_lvt": Kind("xn", (0.35, 0.45, 0.5, 1.0, 2.0, 4.0), 1.2),
+    "pfet_01v8_lvt": Kind("xp", (0.35, 0.45, 0.5, 1.0, 2.0, 4.0, 8.0), 0.88),
+    "nfet_01v8_lvt": Kind("xn", (0.35, 0.45, 0.5, 1.0, 2.0, 4.0, 8.0), 1.2),
     "nfet_03v3_nvt": Kind("xv", (0.5, 0.7, 0.9), 1.0),
 }
 CONDITIONS = {

@@ -188,6 +188,31 @@ def half(op, v, code):
                    m4=get["m4"], ml=get["ml"], rs=rs, rf=rf, cl=LOAD, well_x=True)
 
 
+# LENGTHS FOR MISMATCH
+# The search sizes the cell for noise, gain and bandwidth; the chosen vector is then
+# lengthened for CMRR under mismatch. Each device takes W and L times its factor, so
+# its vdsat and gm/Id hold while its VTH sigma falls by the factor and its output
+# conductance by about as much. The factors come from the block's CMRR sensitivity
+# study (study/block/cmrr_sensitivity.md): the conductances of the X source and M2
+# carry the common mode at X and the load's at O, M2's VTH sets alpha's mismatch and
+# the sink's sets i1's. M2 stays at twice, because its gate capacitance at M1's drain
+# sets the bandwidth at 24 dB.
+MISMATCH_SCALE = {"x": 4, "2": 2, "l": 4, "d": 2}
+
+
+def lengthen(v, scale=MISMATCH_SCALE):
+    """v with each named device's whole width and length times its factor."""
+    out = dict(v)
+    for name, factor in scale.items():
+        if isinstance(factor, bool) or not isinstance(factor, (int, float)) or not factor > 0:
+            raise ValueError(f"the mismatch factor of {name} is {factor!r}")
+        for key in (f"w{name}", f"l{name}"):
+            if key not in v:
+                raise ValueError(f"the vector has no {key} to lengthen")
+            out[key] = v[key] * factor
+    return out
+
+
 # CONSTRAINTS
 class Rejected(Exception):
     def __init__(self, constraint, detail):
@@ -419,6 +444,18 @@ def run(tables, folder, count=COUNT, seed=SEED, candidates=CANDIDATES):
     if not passing:
         raise RuntimeError("none of the best candidates meets the constraints in ngspice: widen the ranges")
     result["chosen"] = min(passing, key=lambda b: b["ngspice"]["cost"])
+
+    # the chosen vector lengthened for mismatch, held to the filter and ngspice again
+    longer = lengthen(result["chosen"]["vector"])
+    try:
+        found = evaluate(longer, tables, spec)
+    except Rejected as why:
+        raise RuntimeError(f"the chosen vector lengthened for mismatch fails the filter: {why}") from None
+    sim = verify([(0, found, longer)], folder / "lengthened")[0]
+    failed = meets(sim, spec)
+    if not set(failed) <= allowed:
+        raise RuntimeError(f"the chosen vector lengthened for mismatch fails in ngspice: {', '.join(failed)}")
+    result["lengthened"] = {"vector": longer, "filter": found, "ngspice": sim, "failed": failed}
     return result
 
 
@@ -497,7 +534,33 @@ def render(result):
     lines.append(f"| noise at 100 kHz, 24 dB (nV/rtHz) | {f[f'noise_{TYPICAL}'] * 1e9:.4g} | "
                  f"{s['noise'] * 1e9:.4g} | {eq.disagreement(f[f'noise_{TYPICAL}'], s['noise']):+.1f} % |")
     lines.append("")
+    lines += render_lengthened(chosen, result["lengthened"])
     return "\n".join(lines)
+
+
+def render_lengthened(chosen, longer):
+    names = {"x": "X source", "2": "M2 (and M3)", "l": "output load", "d": "M1's sink"}
+    lines = ["### Lengths for mismatch", "",
+             "The chosen vector is then lengthened for CMRR under mismatch: each device below takes W "
+             "and L times its factor, which keeps its vdsat and gm/Id and divides its VTH sigma by the "
+             "factor. The factors come from the block's CMRR sensitivity study "
+             "(`study/block/cmrr_sensitivity.md`). The lengthened vector is held to the filter and run "
+             "in ngspice again, and its sizes are the ones written.", "",
+             "| device | factor | W x L chosen (um) | W x L written (um) |", "|---|---|---|---|"]
+    for name, factor in MISMATCH_SCALE.items():
+        before, after = chosen["vector"], longer["vector"]
+        lines.append(f"| {names[name]} | {factor:g} | {before[f'w{name}']:.4g} x {before[f'l{name}']:g} | "
+                     f"{after[f'w{name}']:.4g} x {after[f'l{name}']:g} |")
+    f, s = longer["filter"], longer["ngspice"]
+    worst_f = max((f[f"err_db_{c}_{TYPICAL}"] for c in range(5)), key=abs)
+    worst_s = max((s[f"err_db_{c}"] for c in range(5)), key=abs)
+    lines += ["", "| figure at tt | filter | ngspice |", "|---|---|---|",
+              f"| worst gain error (dB) | {worst_f:+.2f} | {worst_s:+.2f} |",
+              f"| noise at 100 kHz, 24 dB (nV/rtHz) | {f[f'noise_{TYPICAL}'] * 1e9:.1f} | {s['noise'] * 1e9:.1f} |",
+              f"| bandwidth at 24 dB (MHz) | {f[f'bw_{TYPICAL}'] / 1e6:.2f} | {s['bw'] / 1e6:.2f} |",
+              f"| phase margin (deg) | {f['pm']:.1f} | {s['pm']:.1f} |",
+              f"| fails in ngspice | | {', '.join(longer['failed']) or 'none'} |", ""]
+    return lines
 
 
 def main(argv=None):
@@ -512,7 +575,7 @@ def main(argv=None):
         lut.build(args.lut)
     tables = lut.load(args.lut / "lut.npz")
     result = run(tables, args.build / "search", args.count, args.seed)
-    chosen = result["chosen"]
+    chosen = result["lengthened"]
     sizes = {"cell": cell_sizes(chosen["vector"], chosen["filter"]["vcas"])}
     rf, unit = resistors(chosen["vector"])
     sizes["resistors"] = {"rs_24db_ohm": chosen["vector"]["rs"], "rs_unit_ohm": unit, "rf_ohm": rf}

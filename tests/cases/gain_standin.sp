@@ -1,4 +1,7 @@
 * bridge_pga stand-in of ideal elements, for the gain bench's own arithmetic
+* the reference gate's share of VDD, global so that a later .param replaces it
+.param nb_share = 0.3
+
 .subckt bridge_pga VDD VSS INP INN OUTP OUTN G2 G1 G0
 
 * gain code from the pins
@@ -13,6 +16,13 @@ bgain gain VSS v = pow(10, (v(code) < 0.5 ? -0.2 : v(code) < 1.5 ? 6.1 : v(code)
 bamp raw VSS v = v(gain) * v(INP,INN)
 rpole raw pole 10k
 cpole pole VSS 6.3662p
+
+* inner nets of the live check
+exp xp VSS VDD VSS 0.45
+exn xn VSS VDD VSS 0.55
+edp dp VSS VDD VSS 0.3
+edn dn VSS VDD VSS 0.3
+enb nb VSS VDD VSS {nb_share}
 
 * outputs about vdd/2
 emid mid VSS VDD VSS 0.5

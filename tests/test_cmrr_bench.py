@@ -1,0 +1,145 @@
+import math
+import re
+
+import pytest
+
+from conftest import ROOT, bench_lines, printed, run_ngspice
+
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+VDD = 1.5
+BENCH = ROOT / "benches" / "cmrr.sp"
+STANDIN = ROOT / "tests" / "cases" / "cmrr_standin.sp"
+FIGURES = ("cmrr_db", "psrr_db")
+COMMON_NOTE = "note: common-mode term below 1e-10"
+SUPPLY_NOTE = "note: supply term below 1e-10"
+NO_FIGURE = "no live operating point by any method: no figure"
+NO_GAIN = "below 1e-3: no figure"
+IDD_LINE = re.compile(rf"idd ({NUMBER}) uA")
+
+
+# OUTPUT LINES
+def bench_figures(stdout) -> dict:
+    return bench_lines(stdout, FIGURES)
+
+
+def test_bench_figures_read_both():
+    stdout = "note: supply term below 1e-10 of the differential gain, psrr_db at its ceiling\n" \
+             "cmrr_db = 46.0206\npsrr_db = 200\n"
+    assert bench_figures(stdout) == {"cmrr_db": 46.0206, "psrr_db": 200.0}
+
+
+@pytest.mark.parametrize("stdout", [
+    "cmrr_db = 46.0206\n",                                  # psrr_db missing
+    "cmrr_db = \npsrr_db = 56.4782\n",
+    "cmrr_db = 46.0206 dB\npsrr_db = 56.4782\n",
+    "cmrr_db = 46.0206\npsrr_db = 56.4782\npsrr_db = 56.4782\n",
+    "cmrr_db = inf\npsrr_db = 56.4782\n",
+])
+def test_bench_figures_missing_or_garbled_fail(stdout):
+    with pytest.raises(RuntimeError):
+        bench_figures(stdout)
+
+
+# THE BENCH ON A STAND-IN
+def run_bench(folder, **overrides) -> str:
+    tail = "".join(f".param {name}={value}\n" for name, value in overrides.items())
+    return run_ngspice(BENCH.read_text(), f".param vdd={VDD}\n{STANDIN.read_text()}", folder, tail=tail)
+
+
+def hand_db(gain, term):
+    return 20 * math.log10(gain / term)
+
+
+def test_mismatch_gives_the_same_figures_on_either_side(tmp_path):
+    # INP gain 1.005 against 0.995 from INN, and 0.503 against 0.5 per volt on VDD
+    (tmp_path / "p").mkdir()
+    (tmp_path / "n").mkdir()
+    outp_side = bench_figures(run_bench(tmp_path / "p", ap=1.005, bp=-0.995, sp=0.503))
+    outn_side = bench_figures(run_bench(tmp_path / "n", an=-0.995, bn=1.005, sn=0.503))
+
+    # adm = (1.005 + 0.995 + 1 + 1)/2 = 2, acd = 1.005 - 0.995 = 0.01, asd = 0.003
+    assert outp_side["cmrr_db"] == pytest.approx(hand_db(2, 0.01), abs=0.01)      # 46.0206
+    assert outp_side["psrr_db"] == pytest.approx(hand_db(2, 0.003), abs=0.01)     # 56.4782
+    assert outn_side == outp_side
+
+
+@pytest.mark.parametrize("bn, adm, acd, above", [
+    (1.0001, 2.00075, 0.0019, True),      # 60.4488 dB
+    (0.9999, 2.00065, 0.0021, False),     # 59.5790 dB
+])
+def test_cmrr_either_side_of_60_db(bn, adm, acd, above, tmp_path):
+    # A11 + A12 = 1.0012 - 0.9997 = 0.0015 and A21 + A22 = bn - 1.0005, so a factor
+    # of 2 or a sign swapped on either output moves the figure across 60 dB or by 5 dB
+    got = bench_figures(run_bench(tmp_path, ap=1.0012, bp=-0.9997, an=-1.0005, bn=bn))
+    assert got["cmrr_db"] == pytest.approx(hand_db(adm, acd), abs=0.01)
+    assert (got["cmrr_db"] > 60) == above
+
+
+@pytest.mark.parametrize("ap, cmrr_db, note", [
+    (1, 200.0, True),                     # common-mode term exactly zero
+    (1 + 1.98e-10, 200.0, True),          # 0.99 of the floor 1e-10 x adm
+    (1 + 2.02e-10, 199.9136, False),      # 1.01 of the floor, 200 - 20 log10(1.01)
+])
+def test_cmrr_ceiling(ap, cmrr_db, note, tmp_path):
+    stdout = run_bench(tmp_path, ap=ap)
+    got = bench_figures(stdout)
+    assert math.isfinite(got["cmrr_db"])
+    assert got["cmrr_db"] == pytest.approx(cmrr_db, abs=0.001)
+    assert stdout.count(COMMON_NOTE) == (1 if note else 0)
+
+    # equal supply gains on both outputs
+    assert got["psrr_db"] == 200.0
+    assert stdout.count(SUPPLY_NOTE) == 1
+
+
+@pytest.mark.parametrize("gains", [
+    {"ap": 0, "bp": 0, "an": 0, "bn": 0},            # every term zero
+    {"ap": 1, "bp": 1, "an": -1, "bn": -1},          # common mode only
+    {"ap": 0.0009, "bp": -0.0009, "an": 0, "bn": 0},  # 0.9e-3, just under the floor
+])
+def test_no_differential_gain_prints_no_figure(gains, tmp_path):
+    stdout = run_bench(tmp_path, **gains)
+    assert NO_GAIN in stdout
+    with pytest.raises(RuntimeError):
+        bench_figures(stdout)
+
+
+def test_differential_gain_just_over_the_floor_is_read(tmp_path):
+    # adm = 1.1e-3 and acd = 2e-4 give 14.81 dB
+    stdout = run_bench(tmp_path, ap=0.0012, bp=-0.001, an=0, bn=0)
+    assert NO_GAIN not in stdout
+    assert bench_figures(stdout)["cmrr_db"] == pytest.approx(hand_db(1.1e-3, 2e-4), abs=0.01)
+
+
+# LIVE OPERATING POINT
+@pytest.mark.parametrize("overrides, idd_ua, live", [
+    ({"supply_ohm": VDD / 19e-6}, 19, False),
+    ({"supply_ohm": VDD / 21e-6}, 21, True),
+    ({"supply_ohm": VDD / 499e-6}, 499, True),
+    ({"supply_ohm": VDD / 501e-6}, 501, False),
+    ({"nb_volt": 0.19}, None, False),
+    ({"nb_volt": 0.21}, None, True),
+    ({"dp_volt": 0.19}, None, False),
+    ({"dp_volt": 0.21}, None, True),
+    ({"dn_volt": 0.19}, None, False),
+    ({"input_ohm": VDD / 2 / 1.1e-9}, None, False),  # 1.1 nA into INP: not settled
+    ({"input_ohm": VDD / 2 / 0.9e-9}, None, True),
+    ({"outp_shift": 0.751}, None, False),            # OUTP at 1.501 V
+    ({"outp_shift": 0.749}, None, True),
+    ({"outn_shift": -0.751}, None, False),           # OUTN at -1 mV
+])
+def test_figures_only_from_a_live_point(overrides, idd_ua, live, tmp_path):
+    stdout = run_bench(tmp_path, **overrides)
+    if idd_ua is not None:
+        drawn = [float(found) for found in IDD_LINE.findall(stdout)]
+        assert drawn == [pytest.approx(idd_ua, rel=1e-3)]
+
+    if live:
+        assert bench_figures(stdout) == {"cmrr_db": 200.0, "psrr_db": 200.0}
+        assert "operating point: stepping gminsteps=0 srcsteps=20," in stdout
+        assert NO_FIGURE not in stdout
+    else:
+        assert "operating point: transient 70n," in stdout
+        assert NO_FIGURE in stdout
+        for name in FIGURES:
+            assert f"{name} =" not in stdout

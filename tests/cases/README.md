@@ -14,4 +14,5 @@
 | loop_alpha4.sp | the same loop with gm = 50 uS and C2 = 40 pF | T0 = 4, poles 1591.5 Hz and 497.4 kHz, crossover 6.164 kHz, phase margin 103.77 deg |
 | loop_differential.sp | the two-pole loop as two halves around a differential transconductor (gm/2 of yp - yn per half), one probe a half, driven in antiphase | the half circuit is loop_two_pole, so the same T; the common mode has no loop gain |
 | lut_direct.sp | direct .op of each device kind of the device tables (pfet_01v8_lvt L 0.35 um, nfet_01v8_lvt L 2 um, nfet_03v3_nvt L 0.5 um) at forced drain currents, 4 points a kind: 3, 2, 5 and 2 fingers at \|VDS\| 0.3, 0.45, 0.8 and 0.22 V, \|VSB\| 0.2 V at the third; then three devices at fixed gate voltages with their drain current noise at 10 Hz to 1 MHz | chosen here off the tables' grid: the widths, currents, VDS and VSB fall between the tables' points; the test sets the finger width wf to 4 or 2 um |
-| gain_standin.sp | a `bridge_pga` of ideal elements for the gain bench: the code from G2..G0 (a pin above vdd/2 is high), a differential gain of -0.2, 6.1, 11.7, 18.5, 23.9, 24.2, 24.3 and 24.4 dB at codes 0 to 7 into one pole of 10 kOhm and 6.3662 pF, outputs about vdd/2 from ideal sources, and 16.5 kOhm from VDD to VSS | chosen here: each code sits off its step by its own amount (+0.5 dB at code 3, +0.3 dB against 24 dB at code 6); the pole is at 1/(2 pi R C) = 2.49999 MHz and the bench's 3 dB edge at 2.49406 MHz; at 1.5 V the supply current is 90.909 uA |
+| gain_standin.sp | a `bridge_pga` of ideal elements for the gain bench: the code from G2..G0 (a pin above vdd/2 is high), a differential gain of -0.2, 6.1, 11.7, 18.5, 23.9, 24.2, 24.3 and 24.4 dB at codes 0 to 7 into one pole of 10 kOhm and 6.3662 pF, outputs about vdd/2 from ideal sources, the inner nets of the bench's live check, xp, xn, dp and dn at 0.45, 0.55, 0.3 and 0.3 of VDD and nb at nb_share (0.3, a global `.param`) of VDD, and 16.5 kOhm from VDD to VSS | chosen here: each code sits off its step by its own amount (+0.5 dB at code 3, +0.3 dB against 24 dB at code 6); the pole is at 1/(2 pi R C) = 2.49999 MHz and the bench's 3 dB edge at 2.49406 MHz; at 1.5 V the supply current is 90.909 uA |
+| cmrr_standin.sp | a `bridge_pga` of ideal elements for the rejection bench: OUTP = vdd/2 + outp_shift + ap (INP - vdd/2) + bp (INN - vdd/2) + sp (VDD - vdd), OUTN likewise with outn_shift, an, bn and sn; inner nets xp and xn at 0.45 and 0.55 of VDD, nb at nb_volt, dp and dn (M2's gates) at dp_volt and dn_volt, input_ohm from INP to VSS (1e15 Ohm unless a test plants an input current), and supply_ohm from VDD to VSS; every coefficient is a global `.param` that a later `.param` replaces | chosen here: ap = bn = 1, bp = an = -1 and sp = sn = 0.5 give a differential gain of 2 with no common-mode or supply term, so both figures sit at the bench's 200 dB ceiling; nb_volt 0.5 V, dp_volt and dn_volt 0.45 V and 16.5 kOhm (90.909 uA at 1.5 V) keep the point live; the outputs are ideal sources, so the 2 pF loads do not move the 1 Hz gains |
