@@ -3,8 +3,8 @@ Design review table
 
 We keep one row for each finding of the design review of the plan: R1 to R10
 from the first round, R11 and R12 from the second round of cases read from the
-plan and the specification, and R13 to R18 from the third round on the plan of
-part 3. Each row names the test or run here that covers the finding, or the
+plan and the specification, R13 to R18 from the third round on the plan of
+part 3, and R19 to R23 from the fourth round on the level-shifted follower. Each row names the test or run here that covers the finding, or the
 part whose work will cover it. A row marked open has nothing in this
 repository yet. The sizing study's figures below come from the run of
 ``make study`` that wrote the committed ``study/report.md`` (tt, 27 C, 1.5 V).
@@ -29,8 +29,15 @@ repository yet. The sizing study's figures below come from the run of
      - study done; the block's gain rows open, part 3
    * - R2
      - a fixed CMFB reference drives the input common mode through Rf
-     - spec rows cmrr and cmrr_mismatch at code 0; the study's schematic cmrr_mismatch run
-     - open, part 3
+     - the block's CMFB takes its reference from X's common mode, so no input
+       common-mode current is driven into Rf. The cmrr bench
+       (``benches/cmrr.sp``) in ``signoff sim signoff/bridge_pga.toml cmrr
+       --schematic`` and in ``.ci/run`` reads cmrr_mismatch at code 0 over 30 seeds at 64.26 dB at
+       worst (52.04 dB on the first sizes). In
+       ``study/block/cmrr_sensitivity.md`` (``python -m
+       study.block.cmrr_sensitivity``) a 1 % change of one half's Rf units gives
+       84.7 dB at one sigma at code 0, 9 % of the predicted variance
+     - met on the schematic; the extracted netlist with the layout
    * - R3
      - top-rail headroom at 1.4 V, where sf and not ss is the worst corner
      - the study's headroom table (5 corners x -40 and 125 C x 1.4 V); spec gain_error at sf
@@ -52,9 +59,16 @@ repository yet. The sizing study's figures below come from the run of
        wider, ngspice reads 58.0, 65.1, 75.0, 95.1 and 79.0 dB at codes 0 to 4,
        and the re-derived form (each half's unequal conductances at X and O,
        plus the unequal X swings across Rs) is within 0.9 dB except at code 3,
-       where the two terms nearly cancel (+4.1 dB). The 30-seed run is the next
-       step's; spec cmrr_mismatch
-     - expression held; mismatch runs open, part 3
+       where the two terms nearly cancel (+4.1 dB). On the block, the
+       sensitivity study (``study/block/cmrr_sensitivity.md``) found M2's VTH
+       (alpha's mismatch on the common-mode current at X) the largest term on
+       the first sizes, 53 % of the variance at code 0, with the X source at
+       17 % and the load at 15 %. The search now lengthens the X source and
+       the load four times and M2 and M1's sink twice (``study/report.md``,
+       "Lengths for mismatch"), and the cmrr bench reads cmrr_mismatch at
+       64.26, 70.20, 75.37, 76.21 and 73.73 dB at worst at codes 0 to 4 over
+       30 seeds at tt
+     - met on the schematic; the extracted netlist with the layout
    * - R6
      - the noise filter (14) lacks the X-source term
      - ``study/report.md``, section (14): the re-derived form carries the X
@@ -110,8 +124,10 @@ repository yet. The sizing study's figures below come from the run of
        mode at every code, and 42.5, 48.5, 54.5, 60.6 dB at codes 1 to 4; with
        Rs fixed at 8 kOhm and Rf switched, 1, 3, 7, 15 mV and 66.0, 62.5, 61.2,
        60.6 dB
-     - held; open until the block's cmrr bench exists (pending row
-       ``bridge_pga:spec:cmrr*``)
+       The block switches Rs with Rf fixed; its cmrr_mismatch row runs every
+       code. The cmrr bench reads the worst seed at 64.26 dB at code 0 and at
+       least 70.20 dB at codes 1 to 4, so the low steps hold
+     - met on the schematic; the extracted netlist with the layout
    * - R12
      - in-phase probes at Rf's terminals do not measure the CMFB loop
      - the loop bench will carry the CMFB probe in series with the CMFB
@@ -130,12 +146,13 @@ repository yet. The sizing study's figures below come from the run of
        the bracket (81.1 uA flat, 129.3 uA by 1/R^2 at ff, 125 C, 1.6 V). The
        block's own reference in the bracket: ``study/block/bracket.md``
        (``python -m study.block.bracket``) scales every body by its model's tc1
-       and tc2 at the nominal sheet resistance: 201.8 uA at ff, 125 C, 1.6 V,
-       code 4 (144.0 uA flat) and 218.7 uA at most, under 300 uA; X keeps
-       0.219 V of room at sf, -40 C, 1.4 V. M1's sink falls out of saturation
-       there (-23 mV at sf, 125 C, 1.6 V). The resistor's low and high sheets
+       and tc2 at the nominal sheet resistance: 174.9 uA at ff, 125 C, 1.6 V,
+       code 4 (123.1 uA flat) and 184.7 uA at most, under 300 uA; X keeps
+       0.220 V of room at sf, -40 C, 1.4 V. M1's sink falls out of saturation
+       at 125 C (-50 mV at ff, 125 C, 1.6 V) and the CMFB sink MC at -40 C
+       (-268 mV at sf, -40 C, 1.4 V). The resistor's low and high sheets
        were not bracketed
-     - supply held in the bracket; MD's margin open
+     - supply held in the bracket; the margins of MD and MC open
    * - R14
      - ngspice gives the res_xhigh_po body no thermal noise
      - ``tests/test_sizing_study.py`` holds one 1.41 x 5.7 um unit with its
@@ -183,3 +200,38 @@ repository yet. The sizing study's figures below come from the run of
        search most of it), checks 18 s, bridge_pga 813 s, primitives 407 s, test
        162 s, 2401 s in all
      - covered for today's views; the Verilog-A and datasheet stages are later steps
+   * - R19
+     - the local loop through M1, MG and M2 has no gated margin and is poorly damped
+     - nothing yet: the block has no MG, and the loop bench with its
+       local-loop probes at M2's gate comes with the loop and start-up step
+       (locked pending row ``bridge_pga:spec:local_phase_margin*``)
+     - open, part 3 (loop bench, then the level-shifted follower)
+   * - R20
+     - the window for M1's drain level is narrow and sits at other corners
+     - nothing yet: M1's drain is still M2's gate. The gain bench shows why the
+       revision is needed: 5 of 150 grid runs miss gain_error at fs and ff,
+       125 C, 1.4 V (-2.07 dB at worst), where M1 leaves saturation
+     - open, part 3 (the level-shifted follower)
+   * - R21
+     - a saturation margin on the X source does not bound the code-0 gain error
+     - in part: the search lengthens the X source four times (507/8 um,
+       ``study/report.md``, "Lengths for mismatch"), which divides its output
+       conductance and its VTH sigma by about four; the cmrr bench then reads
+       64.26 dB at code 0 over 30 seeds. The code-0 gain error at sf, -40 C,
+       1.4 V is inside the row on this block; the filter's gds_X Rf criterion
+       comes with the revision
+     - X source lengthened; the filter term open (the level-shifted follower)
+   * - R22
+     - the supply current does not fit the resistor's temperature bracket at the noise target
+     - ``study/block/bracket.md`` (``python -m study.block.bracket``) holds
+       today's block in the bracket; the noise target and its budget come with
+       the noise bench and the revision
+     - open, part 3
+   * - R23
+     - at 5.4 core-seconds a run the finished block cannot fit CI
+     - in part: the gain and cmrr benches now solve a static operating point
+       first and check it (README, "Operating point"); in ``.ci/run`` on a
+       clean clone of 2ea4493 under ``taskset -c 0,1`` their 600 runs took
+       547 s, about 1.8 core-seconds a run, against 5.4 before. The repairs
+       issue reports each bench's benchmark and brings the other benches
+     - in part; the repairs issue

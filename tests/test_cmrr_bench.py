@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, bench_lines, printed, run_ngspice
+from conftest import ROOT, bench_lines, run_ngspice
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 VDD = 1.5

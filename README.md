@@ -355,8 +355,8 @@ chosen sizes) and `study/report.md`, both generated and committed with their
 generator. It runs `make search` first. `make search` builds tables of the kit's
 devices (`make lut`, under `build/lut`), draws 20,000 random size vectors with a
 fixed seed over each of two range tables, filters them with the expressions
-held below, runs ngspice on the best candidates, runs the design tables on the
-chosen one and writes `build/study/sizes.toml`; `make study` copies it to
+held below, runs ngspice on the best candidates, lengthens the chosen one for
+mismatch, runs the design tables on it and writes `build/study/sizes.toml`; `make study` copies it to
 `study/sizes.toml`. Both generated files record a digest of the sources they
 were made from, and a test fails when a source has changed since. CI reruns
 the search (it took 889 s under `taskset -c 6,7` and wrote the committed file
@@ -387,13 +387,21 @@ The figures below are from that run (study/report.md).
   20, so that row is out of reach for this cell. The search ranks the 8 and
   takes the least noise efficiency cost in ngspice: 25.1 nV/rtHz at tt, 84 uA
   with the reference estimated.
+- The chosen vector is then lengthened for CMRR under mismatch (the report's
+  section "Lengths for mismatch"). The X source and the load take 4 times their
+  W and L, M2 (so M3) and M1's sink twice, which keeps each device's vdsat and
+  gm/Id and divides its VTH sigma by the factor. The factors come from the
+  block's CMRR sensitivity study below; M2 stays at twice because its gate
+  capacitance at M1's drain sets the 24 dB bandwidth. The lengthened vector
+  reads 23.8 nV/rtHz at tt in the filter and in ngspice, 3.00 MHz and
+  68.1 degrees in ngspice.
 - None of 20,000 vectors over the paper's ranges is valid. 14,999 draw more
   than 300 uA, because 4 to 300 uA a current leaves little below the limit.
 - The design tables pick the Rs switched scheme (pfet_01v8_lvt switches of
-  32/0.35 um), and M1's n-well at X. The worst CMRR seed over 30 samples is
-  48.4 dB at code 0, so cmrr_mismatch is out of reach at these sizes. Noise
-  at 24 dB is 21.2, 25.2 and 31.5 nV/rtHz at -40, 27 and 125 C. The supply
-  current at ff, 125 C, 1.6 V is 81 uA, or 129 uA with the reference's
+  32/0.35 um), and M1's n-well at X. On the study cell the worst CMRR seed
+  over 30 samples is 60.6 dB at code 0 (48.4 dB before the lengthening). Noise
+  at 24 dB is 20.0, 23.9 and 30.2 nV/rtHz at -40, 27 and 125 C. The supply
+  current at ff, 125 C, 1.6 V is 74 uA, or 121 uA with the reference's
   resistor scaled by its temperature coefficients.
 
 ## bridge_pga at the schematic stage
@@ -414,13 +422,13 @@ on this schematic (`signoff/bridge_pga.toml`, `layout = ""`).
 
 | part | devices | sizes from |
 |---|---|---|
-| each half | M1 (166 fingers of 6.125/0.5 um, n-well at X), M1's sink MD, the X source MX, M2, M3 as alpha = 6 units of M2, six native cascodes M4, the load ML, and Rf | `study/sizes.toml`, on the 5 nm grid |
+| each half | M1 (166 fingers of 6.125/0.5 um, n-well at X), M1's sink MD (2.705/8 um), the X source MX (127 fingers of 3.99/8 um), M2 (7 fingers of 3.825/4 um), M3 as alpha = 6 units of M2, six native cascodes M4 (1.945/0.5 um), the load ML (65 fingers of 3.955/4 um), and Rf | `study/sizes.toml`, on the 5 nm grid |
 | Rs | 15 conductance units between the X nodes, each six res_xhigh_po units of 1.41 x 6.87 um with a pfet_01v8_lvt switch of 4 x 8/0.35 um in the middle; 1, 3, 7 and 15 units conduct at codes 1 to 4, none at code 0 | the unit is a sixth of the sizes' Rs unit |
 | Rf | four units of the same kind in series from O to X, 1.7 % above the sizes' rf_ohm | the description |
 | decoder | `bridge_pga_decoder`: NOR3, NOR2, an AOI21 and an inverter of nfet_01v8_lvt 1/0.15 um and pfet_01v8_lvt 2/0.35 um; SWBk is low from code k up | the description |
 | reference | a constant-gm cell: pfet diode RPA (2/4 um), RPB of four such units with its source through RREF (two 0.69 x 26.5 um bodies, 167 kOhm) to VDD and its well at its source, an nfet 8/4 um mirror; start-up RSP, RSS, RSK | the description, sized for i1/4 at tt |
-| bias copies | M1's sinks from a diode like MD carrying i1, the X sources from a 1/8 replica, the loads from a one-finger replica carrying 1.25 alpha i2 over 17, the cascode gate from the reference current in a 0.69 x 45 um body (0.15 V at tt) | the description |
-| CMFB | nfet followers on X and O, two pfet pairs comparing O with X (a differential difference amplifier) into an nfet mirror, output net `cmfb` on a 30 x 30 um MIM to VSS, and a sink MC at each half's cascode node, capped by MCL | the description |
+| bias copies | M1's sinks from a diode like MD carrying i1, the X sources from a replica of 15 of MX's 127 fingers, the loads from a one-finger replica carrying 1.25 alpha i2 over 65, the cascode gate from the reference current in a 0.69 x 45 um body (0.15 V at tt) | the description |
+| CMFB | nfet followers on X and O, two pfet pairs comparing O with X (a differential difference amplifier) into an nfet mirror, output net `cmfb` on a 30 x 30 um MIM to VSS, and a sink MC (M2's size) at each half's cascode node, capped by MCL (nfet_01v8_lvt 138.3/8 um) | the description |
 | output capacitors | two 30 x 30 um MIM units from each output to VSS, which damp the Rf loop at code 0 | the description |
 
 Where the block departs from the study's sizes:
@@ -438,49 +446,145 @@ Where the block departs from the study's sizes:
   that Rs and Rf are made of one unit.
 - The support circuits' sizes (reference, copies, CMFB, decoder, output
   capacitors) are constants of the description, not outputs of the search.
+  MCL is drawn at twice the W and L of the mirror ratio that sets its cap, the
+  same cap with a quarter of the VTH variance, because its mismatch moved the
+  CMFB's correction unequally between the halves (the CMRR sensitivity study
+  below).
 
-The gain bench, `benches/gain.sp`, reaches the operating point by a transient
-with the supply ramped over 10 us (`optran`, gear integration), then runs `.ac`
-with 2 pF on each output. The kit's res_xhigh_po body turns negative some tens
-of volts across a unit, and ngspice's Newton, gmin stepping and source stepping
-each settled on such a state in some runs of the grid or the mismatch samples
-(outputs a volt below ground and a negative supply current). The ramped
-transient did so in about one run in a hundred, at other runs for other time
-steps, so the bench tries a point outside the rails again with two other steps
-and prints no figure if all three fail. In the run below, 4 of 300 runs
-needed the second step and none the third.
+### Operating point
+
+The gain and cmrr benches find the operating point the same way, and check it
+before any figure is read. The kit's res_xhigh_po body turns negative some tens
+of volts across a unit, and every way of solving the point that we tried
+settled in some runs on a state fed by such bodies (outputs a volt below ground,
+a negative supply current) or drove a body's voltage far enough to overflow its
+expression, an error that voids the run. Where a static method fails, ngspice
+goes on to a transient of its own and reports that run's end as the point,
+though the block can still be settling there. At sf, -40 C, 1.6 V on the first
+sizes such ends read 69 to 149 uA over the codes with microamps flowing into
+the input gates, where a 200 us transient of the block settles at 64.0 uA.
+
+A point is taken when it is live and settled:
+
+- both outputs and both X nodes inside the rails, 20 to 500 uA from VDD;
+- the reference's gate nb above 0.2 V, and M2's gate above 0.2 V in each half
+  (the halves have a second state with M1 and M2 off and X, O and the cascode
+  node near 0.14 V);
+- under 1 nA into each input, which drives only gates;
+- the same supply current within 0.1 % when it is solved again after a reset,
+  because every later analysis solves the point again and a method did not
+  always land on the same state twice.
+
+The methods are tried in this order: classic source stepping of 20 steps
+(Newton and gmin stepping left out, `.options noopiter gminsteps=0
+srcsteps=20`), then 1 and 50 steps, gmin stepping, and transients with the
+supply ramped over 10 us at 100, 150 and 70 ns steps. Each later `.ac` starts
+from a reset with the same method. A run with no such point prints no figure.
+In the run below, 277 of 300 runs of each bench took the first method and 23
+took gmin stepping. In those 23 a source stepping attempt had failed into
+ngspice's own transient and was refused, and signoff's note that an operating
+point converged only by ngspice's transient fallback comes from their logs.
+The 600 runs took 547 s on two cores, about 1.8 core-seconds a run (in
+`signoff sim` with 8 workers a gain run cost 1.7 core-seconds and a cmrr run
+2.1), where the transient of the first gain bench cost about 5.4.
+
+### CMRR and PSRR
+
+The cmrr bench, `benches/cmrr.sp`, holds the inputs at VDD/2 with 2 pF on each
+output and G2..G0 from `{gain_code}`, and runs three `.ac` at 1 Hz: INP alone,
+INN alone and VDD alone, each with 1 V.
+
+| figure | definition |
+|---|---|
+| Aij | output i (OUTP, OUTN) per input j (INP, INN) |
+| differential gain | (A11 - A12 - A21 + A22)/2 |
+| common-mode term | A11 + A12 - A21 - A22, the differential output per common-mode input |
+| cmrr_db | differential gain over common-mode term |
+| psrr_db | differential gain over the differential output per volt on VDD |
+
+A symmetric schematic gives a common-mode term at the solver's resolution, so
+each ratio stops at a stated ceiling of 200 dB (a term under 1e-10 of the
+differential gain is read as 1e-10 of it, with a note line). A differential
+gain under 1e-3 prints no figure. The rows cmrr (the grid), cmrr_mismatch (30
+seeds at every code) and the stretch row psrr (30 seeds at code 4) read it.
+`tests/test_cmrr_bench.py` holds its arithmetic on a stand-in of ideal sources
+(`tests/cases/cmrr_standin.sp`) against hand values: a planted gain mismatch
+on the OUTP side and then the OUTN side gives the same 46.02 dB and 56.48 dB,
+cases just above and below 60 dB, a term of exactly zero at the ceiling, and
+each limit of the live check just inside and just past.
+
+On the symmetric schematic, the grid row measures only what the drawing makes
+unequal, such as the Rs switches' source and drain areas. The mismatch row is
+the design's. The study `python -m study.block.cmrr_sensitivity` (written to
+`study/block/cmrr_sensitivity.md`) moves one device group of half P at a time,
+a MOS group by a 1 mV gate offset and a resistor group by 1 % of its length,
+runs the bench at tt at every code, and weighs each change by the kit's sigma
+for that group (`sw_mm_*` over sqrt(W L)). The root sum of squares is the
+predicted sigma, which it holds against the rms of the same 30 seeds: they
+agreed within 4 to 12 % on the first sizes and within 6 to 17 % on the final
+ones.
+
+On the first sizes, at code 0, M2 gave 53 % of the variance, the X source 17 %,
+the load 15 % and M3 10 %. M2's VTH moves alpha, the ratio of M3's current to
+M2's, so the common-mode current at X, the X source's and M2's output
+conductance times the input's common mode, reaches the two outputs unequally
+through Rf. The X source's and the load's conductance mismatch add the same
+kind of term. That term does not grow with the gain, so CMRR rises by about
+6 dB a step and code 0 is the worst.
+
+| attempt | what changed | worst seed at codes 0, 1, 2, 3, 4 (dB) | other rows |
+|---|---|---|---|
+| before | the block of the previous step | 52.04, 58.18, 63.96, 69.30, 73.29 | |
+| 1 | W and L of MX, M2 (so M3) and ML twice, by hand in a scratch copy of the sizes | 59.92, 65.83, 71.10, 75.23, 73.38 | 24 dB bandwidth 1.33 MHz (2.27 before) |
+| 2 | MX and ML four times, M2 as drawn | 55.51 at code 0 | bandwidth 2.34 MHz; seed 10 hung past 3 minutes in both benches |
+| 3 | MX and ML four times, M2 twice | 61.41, 67.15, 72.06, 75.64, 73.18 | bandwidth 1.33 MHz; the study then gave M1's sink MD 29 %, M2 30 % and MCL 25 % at code 0 |
+| 4 | attempt 3 with MD twice and MCL at twice its W and L | 64.81, 70.26, 74.64, 76.02, 73.73 | |
+| drawn | attempt 4 through the search's lengths for mismatch (`study/sizes.toml`) | 64.26, 70.20, 75.37, 76.21, 73.73 | below |
+
+Attempts 1 to 4 ran on scratch copies with an earlier operating-point method
+of the benches (source stepping, then the ramped transient, without the settle
+and repeat checks). The drawn sizes differ from attempt 4 in finger count
+only: the search draws fingers of at most 4 um. On them, at code 0 M2 gives
+37 %, the CMFB sink MC 30 %, M3 11 % and Rf 9 % of the predicted variance.
+
+### Figures
 
 The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
-`.ci/run` on a clean clone under `taskset -c 0,1` (300 runs of the gain bench in
-813 s; each row's worst over every corner, -40, 27 and 125 C, 1.4 and 1.6 V, and
-over 30 mismatch samples at tt):
+`.ci/run` on a clean clone of 2ea4493 under `taskset -c 0,1` (300 runs of each
+bench in 547 s; each row's worst over every corner, -40, 27 and 125 C, 1.4 and
+1.6 V, and over 30 mismatch samples at tt). `signoff sim` with 8 workers gave
+the same figures to every printed digit.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| gain_error, code 0 | -1 to 1 dB | -2.503 dB | fs, 125 C, 1.4 V | missed |
-| gain_error, code 1 | -1 to 1 dB | -2.364 dB | fs, 125 C, 1.4 V | missed |
-| gain_error, code 2 | -1 to 1 dB | -2.485 dB | fs, 125 C, 1.4 V | missed |
-| gain_error, code 3 | -1 to 1 dB | -2.914 dB | fs, 125 C, 1.4 V | missed |
-| gain_error, code 4 | -1 to 1 dB | -3.800 dB | fs, 125 C, 1.4 V | missed |
-| gain_error_mismatch | -1 to 1 dB | -0.357 dB | code 4, sample 12 | met |
-| bandwidth_24db | at least 1 MHz | 2.27 MHz | ss, -40 C, 1.4 V | met |
-| supply_current | at most 300 uA | 179.5 uA | ff, 125 C, 1.6 V, code 4 | met |
+| gain_error | -1 to 1 dB | -2.072 dB | fs, 125 C, 1.4 V, code 4 | missed, 5 of 150 runs |
+| gain_error_mismatch | -1 to 1 dB | +0.366 dB | code 3, sample 2 | met |
+| bandwidth_24db | at least 1 MHz | 1.32 MHz | ss, -40 C, 1.4 V | met |
+| supply_current | at most 300 uA | 154.8 uA | ff, 125 C, 1.6 V, code 4 | met |
+| cmrr | at least 60 dB | 117.7 dB | fs, 125 C, 1.4 V, code 0 | met |
+| cmrr_mismatch, code 0 | at least 60 dB | 64.26 dB | sample 11 | met |
+| cmrr_mismatch, code 1 | at least 60 dB | 70.20 dB | sample 11 | met |
+| cmrr_mismatch, code 2 | at least 60 dB | 75.37 dB | sample 11 | met |
+| cmrr_mismatch, code 3 | at least 60 dB | 76.21 dB | sample 2 | met |
+| cmrr_mismatch, code 4 | at least 60 dB | 73.73 dB | sample 2 | met |
+| psrr (stretch) | at least 60 dB | 77.44 dB | sample 26 | met |
 
-Seven runs of 150 miss gain_error, all at 125 C: fs at 1.4 V at every code, ff
-at 1.4 V and fs at 1.6 V at code 4 (-1.12 and -1.04 dB). There M1's |VTH| falls
-to 0.05 V, X to 0.58 V with the inputs at 0.7 V, M1's drain sits at M2's VGS
-(0.50 V), and M1 leaves saturation (VSD 0.08 V, gds a third of gm). The other
-143 runs lie within -0.81 dB (fs, 125 C, 1.6 V, code 0). The study's search
-checks M1's room only at sf, -40 C. A trial of it with that room also checked at
-fs and ff, 125 C, 1.4 V kept none of its 20,000 vectors, so the search and the
-sizes stay as committed; the next attempt decouples M1's drain from M2's gate.
+The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
+|VTH| falls, X sits near 0.58 V with the inputs at 0.7 V and M1's drain at M2's
+VGS leaves M1 out of saturation. The study's search checks M1's room only at
+sf, -40 C. A trial of it with that room also checked at fs and ff, 125 C, 1.4 V
+kept none of its 20,000 vectors; the next step decouples M1's drain from M2's
+gate (the level-shifted follower). The first sizes missed in 7 of 150 runs,
+-3.80 dB at worst.
 
 The supply current in the resistor's temperature bracket (finding R13,
-`study/block/bracket.md`, nominal sheet resistance) is 201.8 uA at ff, 125 C,
-1.6 V, code 4 (144.0 uA as ngspice simulates it) and 218.7 uA at most (fs,
-125 C, 1.6 V). Its saturation margins there fall below 50 mV for M1's sink MD
-(-23 mV at sf, 125 C, 1.6 V), and the CMFB sink MC runs in triode at ss, -40 C,
-1.6 V (-62 mV flat).
+`study/block/bracket.md`, nominal sheet resistance) is 174.9 uA at ff, 125 C,
+1.6 V, code 4 (123.1 uA as ngspice simulates it) and 184.7 uA at most (fs,
+125 C, 1.6 V), where the first sizes read 201.8 and 218.7 uA. X keeps 0.220 V
+of room at sf, -40 C, 1.4 V. Saturation margins below 50 mV remain: M1's sink
+MD at 125 C (-50 mV in the bracket at ff, 125 C, 1.6 V, 5 mV flat), and the
+CMFB sink MC in the bracket at -40 C (-268 mV at sf, -40 C, 1.4 V). That
+study's operating points are its own deck's, without the benches' checks.
 
 The fault rf_half_units (`tests/faults/rf_half_units.patch`, Rf drawn with two
 units in place of four) is applied to a copy by `tests/test_bridge_pga_gain.py`,
@@ -492,13 +596,17 @@ Tests of the block: `tests/test_bridge_pga_netlist.py` (no ideal element and
 legal sizes in the written netlist, a planted 1 kOhm resistor and each other
 kind of ideal element refused, the decoder's truth table from ngspice),
 `tests/test_bridge_pga_gain.py` (the gain at every code against the law with
-the drawn unit counts, and the gain bench's arithmetic on an ideal stand-in),
+the drawn unit counts, and the gain bench's arithmetic and live check on an
+ideal stand-in), `tests/test_cmrr_bench.py` (the cmrr bench on its stand-in),
+`tests/test_cmrr_sensitivity.py` (the sensitivity study's netlist copies,
+sigmas and sums against hand values),
 `tests/test_reference.py` (the reference against its hand value, the start-up
 deck with and without RSK) and `tests/test_bracket.py`.
 
 Study decks of the block live under `study/block/` (a folder the sizing digest
 does not read): `op.sp` and `reference.py` hold the reference against its hand
 value, `startup.sp` starts the block from all nodes at 0 V with and without the
-start-up device, and `bracket.py` runs the block with every res_xhigh_po body
+start-up device, `bracket.py` runs the block with every res_xhigh_po body
 scaled by its model's temperature coefficients (finding R13), writing
-`study/block/bracket.md`.
+`study/block/bracket.md`, and `cmrr_sensitivity.py` writes
+`study/block/cmrr_sensitivity.md`.
