@@ -553,7 +553,7 @@ The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
 `.ci/run` on a clean clone of 2ea4493 under `taskset -c 0,1` (300 runs of each
 bench in 547 s; each row's worst over every corner, -40, 27 and 125 C, 1.4 and
 1.6 V, and over 30 mismatch samples at tt). `signoff sim` with 8 workers gave
-the same figures to every printed digit.
+the same worst figure for every row.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
