@@ -79,7 +79,6 @@ search: build/study/sizes.toml
 study: search
 	cp build/study/sizes.toml study/sizes.toml
 	$(PY) -m dhalayoutkit.sizing.study
-	$(PY) -m dhalayoutkit.sizing.study
 
 clean:
 	rm -rf build
