@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,11 +18,14 @@ WORDS = ("device", "gate_contact", "first_terminal", "kit")
 
 
 def check_types(d, lengths=(), counts=(), words=()) -> None:
-    """Refuse a field of the wrong type by name, before any arithmetic meets it."""
+    """Refuse a field of the wrong type, or a length that is not finite, by name,
+    before any arithmetic meets it."""
     for name in lengths:
         v = getattr(d, name)
         if isinstance(v, bool) or not isinstance(v, (int, float)):
             raise TypeError(f"{name} must be a number of um, not {v!r} ({type(v).__name__})")
+        if not math.isfinite(v):
+            raise ValueError(f"{name} must be a finite number of um, not {v!r}")
     for name in counts:
         v = getattr(d, name)
         if isinstance(v, bool) or not isinstance(v, int):

@@ -11,6 +11,7 @@
 #   res_xhigh_po   POLY, POLYRES, URPM, NPC (no RPM)          -> uhrpoly (xres)
 #   cap_mim_m3_1   MET3 and CAPM, VIA3 on CAPM to MET4        -> mimcap
 
+import math
 from dataclasses import dataclass
 
 KIT = "sky130"
@@ -231,8 +232,13 @@ def um(nm: int) -> float:
 
 
 def to_nm(value_um: float) -> int:
-    """A length in um as whole nm, refused unless it is on the 5 nm grid."""
-    nm = round(value_um * 1000)
-    if abs(nm - value_um * 1000) > 1e-6 or nm % GRID:
+    """A length in um as whole nm, refused unless it is finite and on the 5 nm grid."""
+    if not math.isfinite(value_um):
+        raise ValueError(f"{value_um} um is not a finite length")
+    scaled = value_um * 1000
+    if not math.isfinite(scaled):
+        raise ValueError(f"{value_um} um is too long to count in nm")
+    nm = round(scaled)
+    if abs(nm - scaled) > 1e-6 or nm % GRID:
         raise ValueError(f"{value_um} um is not on the {GRID} nm manufacturing grid")
     return nm

@@ -8,6 +8,44 @@ type) that returns its layout, its SPICE subcircuit and its pins; the netlist
 is written from the description and the layout is drawn by the drawing code
 alone. The specification is the pair of locked limits files in `signoff/`.
 
+## Using the library
+
+Install it into a venv of Python 3.11 or later with `pip install .` from a
+checkout (pip brings klayout). A cell is drawn from its description, and the
+cell writes its own views:
+
+    from dhalayoutkit import Description, mos
+
+    d = Description("nfet_01v8_lvt", w=1, l=0.5, fingers=4)
+    cell = mos(d)
+    cell.write_gds("nfet.gds")
+    cell.write_spice("nfet.spice")
+    print(cell.name, *cell.ports)
+
+It prints
+
+    nfet_01v8_lvt_w1_l0p5_f4 D G S B
+
+and writes `nfet.gds`, whose one top cell is `nfet_01v8_lvt_w1_l0p5_f4`, and
+`nfet.spice`, which holds `.subckt nfet_01v8_lvt_w1_l0p5_f4 D G S B`. Lengths
+are in um and w is the width of one finger. A description is checked when it
+is made. A field of the wrong type raises `TypeError` and a NaN or infinite
+length raises `ValueError`, each naming the field. A size off the 5 nm grid or
+outside the kit's limits, or an unknown device, raises `ValueError` too.
+
+The package's top level holds the rest in the same form:
+
+| description | cell functions |
+|---|---|
+| `Description` (nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, res_xhigh_po, cap_mim_m3_1) | `mos`, `mos_abutted`, `res`, `res_abutted`, `mim`, `mim_abutted` |
+| `PairDescription` | `pair`, `pair_abutted` |
+| `MirrorDescription` | `mirror`, `mirror_abutted` |
+| `ArrayDescription` | `resarray`, `resarray_abutted` |
+
+Each returns a `Cell` with `write_gds`, `write_spice`, `pins` and `ports`,
+and `write_lef(cell, path)` writes its abstract. The test
+`tests/test_library.py` runs the snippet above as it stands here.
+
 ## The two commands
 
     make signoff    # sets up, builds the views signoff reads under build/, runs `signoff run` on each design
@@ -128,6 +166,9 @@ Each ring is a closed band of tap (0.41 um), li (0.33 um) and met1 (0.29 um)
 with a licon and an mcon at every contact pitch along the loop (0.5 um by
 default, `ring_pitch`), one at each corner. The ring's sides are widened to
 whole pitches, so every pair of neighbouring cuts is exactly one pitch apart.
+A pitch is refused under the closest licon and mcon spacing but has no upper
+bound yet, so a pitch wider than the ring widens the ring to fit it (1e6 um
+draws a ring 1 m across). This is a listed miss in `tests/test_library.py`.
 
 - The tap clears everything the pair draws, its implants included, by at
   least 0.15 um, so the pair's taps and diffusion, 0.125 um inside their
