@@ -19,116 +19,94 @@ vg1 g1 0 {b1*vdd}
 vg0 g0 0 {b0*vdd}
 cloadp outp 0 2p
 cloadn outn 0 2p
-* classic source stepping from zero, Newton and gmin stepping left out
-.options noopiter gminsteps=0 srcsteps=20
 
 .control
 set num_threads=1
+* each .ac keeps the operating point it solved, for the live check
+option keepopinfo
 
-* OPERATING POINT
-* The kit's res_xhigh_po body turns negative some tens of volts across a unit, and
-* every way of solving the operating point settled in some runs on a state fed by
-* such bodies (outputs outside the rails, supply current negative), or drove a
-* body's voltage far enough to overflow its expression, an error that voids the
-* run. Where a static method fails, ngspice goes on to a transient of its own and
-* reports that run's end as the point, though the block can still be settling
-* there. So each point is checked: both outputs and both X nodes inside the rails,
-* 20 to 500 uA from VDD, the reference's gate nb above 0.2 V, M2's gate above 0.2 V
-* in each half (M1 and M2 are off in a second state of the halves), and under 1 nA
-* into each input, which only gates load. Classic source stepping of 20 steps
-* overflowed in none of 900 runs of three sizings, so it comes first, then 1 and
-* 50 steps, gmin stepping (0), and transients with the supply ramped over 10 us.
-* Every later analysis solves its point again after a reset, and the same method
-* did not always land on the same state there, so a method is taken only when a
-* second solve after a reset gives the same supply current within 0.1 %.
-set live = 0
-set again = 1
-foreach steps 20 1 50 0
-  if $live = 0
-    set op_option = "gminsteps=0 srcsteps=$steps"
-    if $steps = 0
-      set op_option = "gminsteps=1 srcsteps=0"
-    end
-    set op_method = "stepping $op_option"
-    reset
-    option $op_option
-    op
-    let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
-    set live = "$&live"
-    let idd_now = -i(vsup)
-    set idd_first = "$&idd_now"
-    if $live
-      reset
-      option $op_option
-      op
-      let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
-      let live = live & (abs(-i(vsup) - $idd_first) lt 1m*$idd_first)
-      set live = "$&live"
-    end
-  end
-end
-foreach step 100n 150n 70n
-  if $live = 0
-    optran 0 0 0 $step 30u 10u
-    set op_method = "transient $step"
-    set again = 0
-    op
-    let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
-    set live = "$&live"
-    let idd_now = -i(vsup)
-    set idd_first = "$&idd_now"
-    if $live
-      op
-      let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
-      let live = live & (abs(-i(vsup) - $idd_first) lt 1m*$idd_first)
-      set live = "$&live"
-    end
-  end
-end
-let idd = -i(vsup)*1e6
-echo "operating point: $op_method, idd $&idd uA, outp $&v(outp) V, outn $&v(outn) V"
+* LIVE POINT
+* As in the gain bench: outputs and X nodes inside the rails, 30 to 500 uA from
+* VDD, 0.05 to 0.5 V across RREF, nb, dp and dn above 0.2 V, under 1 nA into each
+* input.
+set livecheck = "(v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 30u) & (-i(vsup) lt 500u) & (v(vdd) - v(xdut.rsrc) gt 0.05) & (v(vdd) - v(xdut.rsrc) lt 0.5) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)"
 
-* SINGLE-ENDED GAINS
-if $again
-  reset
-  option $op_option
-end
+* OPERATING POINT AND INP ALONE
+* The ways of the gain bench in its order (20, 0, 1, 50, -1), each an .ac with
+* INP driven, taken at the first live point. The loop variable is not called
+* method: a variable of that name is passed to the simulator as an option.
 alter vinp ac = 1
-ac lin 1 1 1
+set live = 0
+foreach way 20 0 1 50 -1
+  if $live = 0
+    if $way gt 0
+      set op_method = "source stepping of $way steps"
+      option noopiter gminsteps=0 srcsteps=$way
+    end
+    if $way = 0
+      set op_method = "dynamic gmin stepping"
+      option noopiter gminsteps=1 srcsteps=0
+    end
+    if $way lt 0
+      set op_method = "transient with the supply ramped over 10 us"
+      optran 0 0 0 100n 30u 10u
+    end
+    ac lin 1 1 1
+    set drive_p = $curplot
+    setplot previous
+    let live = $livecheck
+    set live = "$&live"
+    let idd = -i(vsup)*1e6
+    set idd_ua = "$&idd"
+    echo "operating point: $op_method, idd $&idd uA, outp $&v(outp) V, outn $&v(outn) V"
+    setplot $drive_p
+  end
+end
 let a11 = v(outp)
 let a21 = v(outn)
-set drive_p = $curplot
-if $again
-  reset
-  option $op_option
+
+* INN ALONE, THEN VDD ALONE
+* Each .ac solves its point again by the way taken above, so each point is
+* checked too, and must draw the same supply current within 0.1 %. Without a
+* live first point they are not run.
+if $live
+  alter vinp ac = 0
+  alter vinn ac = 1
+  * drive 2 is INN, drive 3 VDD
+  foreach drive 2 3
+    if $drive = 3
+      alter vinn ac = 0
+      alter vsup ac = 1
+    end
+    ac lin 1 1 1
+    set drive_plot = $curplot
+    setplot previous
+    let same = $livecheck & (abs(-i(vsup)*1e6 - $idd_ua) lt 1m*$idd_ua)
+    let live = $live & same
+    set live = "$&live"
+    setplot $drive_plot
+    if $drive = 2
+      set drive_n = $curplot
+      let a12 = v(outp)
+      let a22 = v(outn)
+    end
+  end
+  echo "operating points of the three drives: live $live"
 end
-alter vinp ac = 0
-alter vinn ac = 1
-ac lin 1 1 1
-let a12 = v(outp)
-let a22 = v(outn)
-set drive_n = $curplot
-if $again
-  reset
-  option $op_option
-end
-alter vinn ac = 0
-alter vsup ac = 1
-ac lin 1 1 1
-let asd = mag(v(outp) - v(outn))
 
 * REJECTION
 * A symmetric schematic gives a common-mode or supply term at the solver's
 * resolution, so each ratio stops at 200 dB: a term under 1e-10 of the
 * differential gain is read as 1e-10 of it, and a note says so.
-let adm = mag(({$drive_p}.a11 - {$drive_n}.a12 - {$drive_p}.a21 + {$drive_n}.a22)/2)
-let acd = mag({$drive_p}.a11 + {$drive_n}.a12 - {$drive_p}.a21 - {$drive_n}.a22)
-let floor = 1e-10*adm
-let gained = adm gt 1e-3
-set gained = "$&gained"
 if $live = 0
   echo "no live operating point by any method: no figure"
 else
+  let asd = mag(v(outp) - v(outn))
+  let adm = mag(({$drive_p}.a11 - {$drive_n}.a12 - {$drive_p}.a21 + {$drive_n}.a22)/2)
+  let acd = mag({$drive_p}.a11 + {$drive_n}.a12 - {$drive_p}.a21 - {$drive_n}.a22)
+  let floor = 1e-10*adm
+  let gained = adm gt 1e-3
+  set gained = "$&gained"
   if $gained = 0
     echo "differential gain $&adm below 1e-3: no figure"
   else

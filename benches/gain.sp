@@ -18,93 +18,67 @@ vg1 g1 0 {b1*vdd}
 vg0 g0 0 {b0*vdd}
 cloadp outp 0 2p
 cloadn outn 0 2p
-* classic source stepping from zero, Newton and gmin stepping left out
-.options noopiter gminsteps=0 srcsteps=20
 
 .control
 set num_threads=1
+* each .ac keeps the operating point it solved, for the live check
+option keepopinfo
+
+* LIVE POINT
+* Both outputs and both X nodes inside the rails; 30 to 500 uA from VDD; the
+* reference current flowing (0.05 to 0.5 V across RREF, 0.3 to 3 uA at its
+* 167 kOhm); the reference gate nb and M1's drains dp and dn (M2's gates, where
+* M1's sinks set its current) above 0.2 V, as the halves have a second state with
+* M1 and M2 off; under 1 nA into each input, which drives only gates, so that an
+* unsettled transient end is refused.
+set livecheck = "(v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 30u) & (-i(vsup) lt 500u) & (v(vdd) - v(xdut.rsrc) gt 0.05) & (v(vdd) - v(xdut.rsrc) lt 0.5) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)"
 
 * OPERATING POINT
-* The kit's res_xhigh_po body turns negative some tens of volts across a unit, and
-* every way of solving the operating point settled in some runs on a state fed by
-* such bodies (outputs outside the rails, supply current negative), or drove a
-* body's voltage far enough to overflow its expression, an error that voids the
-* run. Where a static method fails, ngspice goes on to a transient of its own and
-* reports that run's end as the point, though the block can still be settling
-* there. So each point is checked: both outputs and both X nodes inside the rails,
-* 20 to 500 uA from VDD, the reference's gate nb above 0.2 V, M2's gate above 0.2 V
-* in each half (M1 and M2 are off in a second state of the halves), and under 1 nA
-* into each input, which only gates load. Classic source stepping of 20 steps
-* overflowed in none of 900 runs of three sizings, so it comes first, then 1 and
-* 50 steps, gmin stepping (0), and transients with the supply ramped over 10 us.
-* Every later analysis solves its point again after a reset, and the same method
-* did not always land on the same state there, so a method is taken only when a
-* second solve after a reset gives the same supply current within 0.1 %.
+* Each .ac solves the point itself, and its figures are read only where that
+* point is live. The ways, in turn, each only where the one before gave no live
+* point: classic source stepping of 20 steps, dynamic gmin stepping, source
+* stepping of 1 and 50 steps (20, 0, 1, 50), and last a transient with the
+* supply ramped over 10 us (-1). A static way that fails hands over to ngspice's
+* own transient, whose unsettled end the input-current limit refuses.
+* The loop variable is not called method: a variable of that name is passed to
+* the simulator as its integration method.
 set live = 0
-set again = 1
-foreach steps 20 1 50 0
+foreach way 20 0 1 50 -1
   if $live = 0
-    set op_option = "gminsteps=0 srcsteps=$steps"
-    if $steps = 0
-      set op_option = "gminsteps=1 srcsteps=0"
+    if $way gt 0
+      set op_method = "source stepping of $way steps"
+      option noopiter gminsteps=0 srcsteps=$way
     end
-    set op_method = "stepping $op_option"
-    reset
-    option $op_option
-    op
-    let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
+    if $way = 0
+      set op_method = "dynamic gmin stepping"
+      option noopiter gminsteps=1 srcsteps=0
+    end
+    if $way lt 0
+      set op_method = "transient with the supply ramped over 10 us"
+      optran 0 0 0 100n 30u 10u
+    end
+    ac dec 10 100 1e8
+    set acplot = $curplot
+    setplot previous
+    let live = $livecheck
     set live = "$&live"
-    let idd_now = -i(vsup)
-    set idd_first = "$&idd_now"
-    if $live
-      reset
-      option $op_option
-      op
-      let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
-      let live = live & (abs(-i(vsup) - $idd_first) lt 1m*$idd_first)
-      set live = "$&live"
-    end
+    let idd = -i(vsup)*1e6
+    set idd_ua = "$&idd"
+    * the step's nominal gain, from the code on the pins
+    let code = 4*(v(g2) gt v(vdd)/2) + 2*(v(g1) gt v(vdd)/2) + (v(g0) gt v(vdd)/2)
+    let nomdb = 6*code - 6*(code - 4)*(code gt 4)
+    set nominal = "$&nomdb"
+    setplot $acplot
   end
 end
-foreach step 100n 150n 70n
-  if $live = 0
-    optran 0 0 0 $step 30u 10u
-    set op_method = "transient $step"
-    set again = 0
-    op
-    let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
-    set live = "$&live"
-    let idd_now = -i(vsup)
-    set idd_first = "$&idd_now"
-    if $live
-      op
-      let live = (v(outp) gt 0) & (v(outp) lt v(vdd)) & (v(outn) gt 0) & (v(outn) lt v(vdd)) & (v(xdut.xp) gt 0) & (v(xdut.xp) lt v(vdd)) & (v(xdut.xn) gt 0) & (v(xdut.xn) lt v(vdd)) & (-i(vsup) gt 20u) & (-i(vsup) lt 500u) & (v(xdut.nb) gt 0.2) & (v(xdut.dp) gt 0.2) & (v(xdut.dn) gt 0.2) & (abs(i(vinp)) lt 1n) & (abs(i(vinn)) lt 1n)
-      let live = live & (abs(-i(vsup) - $idd_first) lt 1m*$idd_first)
-      set live = "$&live"
-    end
-  end
-end
-let idd = -i(vsup)*1e6
-* the step's nominal gain, from the code on the pins
-let code = 4*(v(g2) gt v(vdd)/2) + 2*(v(g1) gt v(vdd)/2) + (v(g0) gt v(vdd)/2)
-let nomdb = 6*code - 6*(code - 4)*(code gt 4)
-set idd_ua = "$&idd"
-set nominal = "$&nomdb"
 echo "operating point: $op_method, idd $idd_ua uA"
 
-if $again
-  reset
-  option $op_option
-end
-
 * GAIN AND BANDWIDTH
-ac dec 10 100 1e8
 let gd = db(v(outp) - v(outn))
 meas ac g1k find gd at=1e3
 let err = g1k - $nominal
 let edge = g1k - 3
 meas ac bw when gd=$&edge fall=1
-* no live point by any method prints no figure, so the run gives no value
 if $live
   echo "err_db = $&err"
   echo "bw_hz = $&bw"

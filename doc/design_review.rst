@@ -229,9 +229,13 @@ repository yet. The sizing study's figures below come from the run of
      - open, part 3
    * - R23
      - at 5.4 core-seconds a run the finished block cannot fit CI
-     - in part: the gain and cmrr benches now solve a static operating point
-       first and check it (README, "Operating point"); in ``.ci/run`` on a
-       clean clone of 2ea4493 under ``taskset -c 0,1`` their 600 runs took
-       547 s, about 1.8 core-seconds a run, against 5.4 before. The repairs
-       issue reports each bench's benchmark and brings the other benches
-     - in part; the repairs issue
+     - the gain and cmrr benches read their figures from the point that their
+       own ``.ac`` solved and kept, checked live, with no ``reset`` and no
+       second solve (README, "Operating point" and "Run cost"). In one
+       ``signoff run signoff/bridge_pga.toml`` under ``taskset -c 0,1`` a gain
+       run cost 0.607 core-seconds and a cmrr run 0.931 (the CPU time of
+       each ngspice run over their count), against 1.374 and 1.988 with the
+       benches before; the fault rf_half_units 0.523 over its 150 runs, and
+       the whole run 287 s against 519 s. The 810 figures did not move
+     - gain and cmrr done; each later bench reports its own cost, and the
+       average on the extracted netlist is judged when the layout lands

@@ -8,9 +8,10 @@ sys.path.insert(0, str(ROOT))
 
 
 # NGSPICE RUNS OF THE BENCHES
-def run_ngspice(deck_text, head, folder, extra_control="", tail=""):
+def run_ngspice(deck_text, head, folder, extra_control="", tail="", notes=False):
     """The deck as signoff runs it, with `head` after its title line, `extra_control`
-    at the end of its .control block and `tail` before .end. Returns the stdout."""
+    at the end of its .control block and `tail` before .end. Returns the stdout, and
+    with notes=True its stderr after it, where ngspice writes its notes."""
     title, rest = deck_text.split("\n", 1)
     rest = rest.replace(".endc", extra_control + ".endc", 1)
     if tail:
@@ -22,7 +23,7 @@ def run_ngspice(deck_text, head, folder, extra_control="", tail=""):
     log = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed on {deck}:\n{log[-2000:]}")
-    return done.stdout
+    return done.stdout + done.stderr if notes else done.stdout
 
 
 def printed(stdout, pattern, marker, count):

@@ -287,17 +287,86 @@ def test_gain_bench_arithmetic_on_a_standin(code, tmp_path):
     assert got["idd_ua"] == pytest.approx(VDD / SUPPLY_OHM * 1e6, rel=0.001)
 
 
-@pytest.mark.parametrize("share, live", [(0.2 / VDD - 0.001, False), (0.2 / VDD + 0.001, True)])
-def test_gain_bench_figures_only_from_a_live_point(share, live, tmp_path):
-    # nb just under and just over the live check's 0.2 V
+LIVE_METHOD = "operating point: source stepping of 20 steps,"
+FALLBACK = "operating point: transient with the supply ramped over 10 us,"
+NO_FIGURE = "no live operating point by any method: no figure"
+
+
+def run_standin(folder, code=4, **overrides):
     deck = (ROOT / "benches" / "gain.sp").read_text()
-    stdout = run_ngspice(deck, f".param vdd={VDD}\n{STANDIN.read_text()}", tmp_path,
-                         tail=f".param gain_code=4\n.param nb_share={share}\n")
+    tail = f".param gain_code={code}\n" + "".join(f".param {name}={value}\n"
+                                                for name, value in overrides.items())
+    return run_ngspice(deck, f".param vdd={VDD}\n{STANDIN.read_text()}", folder, tail=tail,
+                       notes=True)
+
+
+@pytest.mark.parametrize("overrides, live", [
+    ({"nb_share": 0.2 / VDD - 0.001}, False),     # nb just under and just over 0.2 V
+    ({"nb_share": 0.2 / VDD + 0.001}, True),
+    ({"rref_share": 0.049 / VDD}, False),         # 0.049 and 0.051 V across RREF
+    ({"rref_share": 0.051 / VDD}, True),
+    ({"rref_share": 0.499 / VDD}, True),
+    ({"rref_share": 0.501 / VDD}, False),
+])
+def test_gain_bench_figures_only_from_a_live_point(overrides, live, tmp_path):
+    stdout = run_standin(tmp_path, **overrides)
     if live:
         assert bench_figures(stdout)["err_db"] == pytest.approx(ERR_DB[4], abs=0.01)
-        assert "operating point: stepping gminsteps=0 srcsteps=20," in stdout
+        assert LIVE_METHOD in stdout
     else:
-        assert "no live operating point by any method: no figure" in stdout
-        assert "operating point: transient 70n," in stdout
+        # every method is tried, the ramped transient last, and none gives a figure
+        assert NO_FIGURE in stdout and FALLBACK in stdout
         with pytest.raises(RuntimeError):
             bench_figures(stdout)
+
+
+# THE FALLBACK ON A TWO-STATE STAND-IN
+# With nb_latch = 1 the stand-in's reference gate is a latch whose states are 0 V
+# (dead) and 0.45 V. Every static method starts from zero and settles in the dead
+# state; the ramped transient, with a 2 pF kick from VDD, leaves it. Without the
+# kick the transient stays dead too, and the bench must print no figure.
+def ramps(stdout) -> int:
+    return stdout.count("Ramptime enabled")
+
+
+def test_fallback_leaves_the_dead_state_once(tmp_path):
+    stdout = run_standin(tmp_path, nb_latch=1)
+    assert FALLBACK in stdout and LIVE_METHOD not in stdout
+    got = bench_figures(stdout)
+    assert got["err_db"] == pytest.approx(ERR_DB[4], abs=0.01)
+    assert got["idd_ua"] == pytest.approx(VDD / SUPPLY_OHM * 1e6, rel=0.001)
+    # the ramped transient ran once: for the point, not again for the .ac
+    assert ramps(stdout) == 1
+
+
+def test_fallback_that_stays_dead_prints_no_figure(tmp_path):
+    stdout = run_standin(tmp_path, nb_latch=1, kick=0)
+    assert FALLBACK in stdout and NO_FIGURE in stdout
+    assert ramps(stdout) == 1
+    with pytest.raises(RuntimeError):
+        bench_figures(stdout)
+
+
+def test_static_method_takes_a_live_point_without_a_transient(tmp_path):
+    stdout = run_standin(tmp_path)
+    assert LIVE_METHOD in stdout and ramps(stdout) == 0
+
+
+def test_both_benches_hold_the_same_live_check():
+    def check(bench):
+        [line] = [line for line in (ROOT / "benches" / bench).read_text().splitlines()
+                  if line.startswith("set livecheck = ")]
+        return line
+    assert check("gain.sp") == check("cmrr.sp")
+
+
+@pytest.mark.parametrize("net", ["rsrc", "dn"])
+def test_live_check_on_a_netlist_without_its_net_fails(net, tmp_path):
+    # an inner net renamed in the block leaves the check nothing to read
+    standin = STANDIN.read_text()
+    line = {"rsrc": "ersrc rsrc VSS VDD VSS {1 - rref_share}\n", "dn": "edn dn VSS VDD VSS 0.3\n"}[net]
+    assert standin.count(line) == 1
+    deck = (ROOT / "benches" / "gain.sp").read_text()
+    with pytest.raises(RuntimeError):
+        run_ngspice(deck, f".param vdd={VDD}\n{standin.replace(line, '')}", tmp_path,
+                    tail=".param gain_code=4\n")

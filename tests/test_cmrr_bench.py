@@ -112,11 +112,19 @@ def test_differential_gain_just_over_the_floor_is_read(tmp_path):
 
 
 # LIVE OPERATING POINT
+LIVE_METHOD = "operating point: source stepping of 20 steps,"
+FALLBACK = "operating point: transient with the supply ramped over 10 us,"
+
+
 @pytest.mark.parametrize("overrides, idd_ua, live", [
-    ({"supply_ohm": VDD / 19e-6}, 19, False),
-    ({"supply_ohm": VDD / 21e-6}, 21, True),
+    ({"supply_ohm": VDD / 29e-6}, 29, False),
+    ({"supply_ohm": VDD / 31e-6}, 31, True),
     ({"supply_ohm": VDD / 499e-6}, 499, True),
     ({"supply_ohm": VDD / 501e-6}, 501, False),
+    ({"rref_volt": 0.049}, None, False),            # drop across RREF
+    ({"rref_volt": 0.051}, None, True),
+    ({"rref_volt": 0.499}, None, True),
+    ({"rref_volt": 0.501}, None, False),
     ({"nb_volt": 0.19}, None, False),
     ({"nb_volt": 0.21}, None, True),
     ({"dp_volt": 0.19}, None, False),
@@ -131,15 +139,36 @@ def test_differential_gain_just_over_the_floor_is_read(tmp_path):
 def test_figures_only_from_a_live_point(overrides, idd_ua, live, tmp_path):
     stdout = run_bench(tmp_path, **overrides)
     if idd_ua is not None:
+        # one line an attempt, five where none is live
         drawn = [float(found) for found in IDD_LINE.findall(stdout)]
-        assert drawn == [pytest.approx(idd_ua, rel=1e-3)]
+        assert drawn == [pytest.approx(idd_ua, rel=1e-3)] * (1 if live else 5)
 
     if live:
         assert bench_figures(stdout) == {"cmrr_db": 200.0, "psrr_db": 200.0}
-        assert "operating point: stepping gminsteps=0 srcsteps=20," in stdout
+        assert LIVE_METHOD in stdout and FALLBACK not in stdout
         assert NO_FIGURE not in stdout
     else:
-        assert "operating point: transient 70n," in stdout
-        assert NO_FIGURE in stdout
+        # every method is tried on the INP drive, the ramped transient last
+        assert FALLBACK in stdout and NO_FIGURE in stdout
         for name in FIGURES:
             assert f"{name} =" not in stdout
+
+
+# LATER DRIVES
+# The INN and VDD drives solve their points again, and each must draw the
+# supply current of the first within 0.1 %. A planted alter of the stand-in's
+# supply resistor before the INN drive moves that current by 0.09 % or 0.11 %.
+@pytest.mark.parametrize("moved, live", [(1.0009, True), (1.0011, False), (0.9991, True), (0.9989, False)])
+def test_later_drives_hold_the_first_point(moved, live, tmp_path):
+    deck = BENCH.read_text()
+    anchor = "alter vinn ac = 1\n"
+    assert deck.count(anchor) == 1
+    planted = deck.replace(anchor, anchor + f"alter r.xdut.rdd = {16.5e3 / moved}\n")
+    stdout = run_ngspice(planted, f".param vdd={VDD}\n{STANDIN.read_text()}", tmp_path)
+    assert LIVE_METHOD in stdout
+    if live:
+        assert bench_figures(stdout) == {"cmrr_db": 200.0, "psrr_db": 200.0}
+    else:
+        assert NO_FIGURE in stdout
+        with pytest.raises(RuntimeError):
+            bench_figures(stdout)

@@ -6,7 +6,8 @@ import pytest
 from dhalayoutkit import tech
 from dhalayoutkit.checks import rings
 from dhalayoutkit.checks.__main__ import main
-from test_checks import ABBA, figures
+from dhalayoutkit.composites.pairs import PairDescription, pair, pair_abutted
+from test_checks import ABBA, ROOT, figures
 from test_checks import gds as row_gds
 
 # RING DRAWING
@@ -483,3 +484,53 @@ def test_all_needs_its_netlist_cell_in_the_spec(tmp_path, capsys):
 def test_all_without_a_netlist_fails(tmp_path, capsys):
     code, out, err = check(tmp_path, capsys, *pair_and_rings(tmp_path), options=("--all",))
     assert (code, out) == (2, "") and "--all applies to --netlist" in err
+
+
+# A LANDED RING AT ITS LIMIT
+# tests/cases/ring_pitch_landed.json: a licon of a landed ring, on the ring's
+# left side, moved up or down the loop. Its neighbours sit 500 nm above and
+# below, so a move of 5 nm leaves a gap of 505 nm, the pitch plus one grid
+# step, and 10 nm one of 510 nm. Positions along the loop were floats before,
+# and the 5 nm case read a margin of -2.3e-13 nm and failed.
+LANDED = json.loads((ROOT / "tests" / "cases" / "ring_pitch_landed.json").read_text())
+
+
+def landed_gds(tmp_path, dy):
+    """The landed cell, flattened, with the case's licon moved dy nm."""
+    case = LANDED["pair"]
+    d = PairDescription(case["device"], case["w"], case["l"], case["fingers"], case["pattern"],
+                        ring=case["ring"])
+    drawn = pair_abutted(d) if case["abutted"] else pair(d)
+    assert drawn.name == LANDED["cell"] and tech.to_nm(d.ring_pitch) == LANDED["pitch_nm"]
+    path = drawn.write_gds(tmp_path / "landed.gds")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    top.flatten(True)
+    shapes = top.shapes(layout.layer(*tech.layer("licon")))
+    target = kdb.Box(*LANDED["licon_nm"])
+    [found] = [shape for shape in shapes.each() if shape.bbox() == target]
+    found.box = target.moved(0, dy)
+    moved = tmp_path / f"landed_{dy}.gds"
+    layout.write(str(moved))
+    return moved
+
+
+@pytest.mark.parametrize("case", LANDED["cases"], ids=lambda case: f"dy{case['dy_nm']}")
+def test_landed_ring_at_and_past_its_limit(tmp_path, capsys, case):
+    path = landed_gds(tmp_path, case["dy_nm"])
+    ring = [{"kind": LANDED["pair"]["ring"], "pitch_nm": LANDED["pitch_nm"]}]
+    [found] = rings.measure(path, LANDED["cell"], ring)
+    assert found.widest().width == case["widest_gap_nm"]
+    assert found.margin() == case["margin_nm"]
+    code, out, _ = check(tmp_path, capsys, entry(path, "ptap", cell=LANDED["cell"]))
+    assert figures(out)[2] == ("ring_pitch_margin_nm", case["margin_nm"])
+    assert code == (0 if case["passes"] else 1)
+
+
+def test_landed_case_file_holds_the_limit_and_one_step_past():
+    steps = sorted(case["dy_nm"] for case in LANDED["cases"])
+    assert {5, 10} <= set(steps) and {-5, -10} <= set(steps)
+    for case in LANDED["cases"]:
+        assert case["margin_nm"] == LANDED["pitch_nm"] + tech.GRID - case["widest_gap_nm"]
+        assert case["passes"] == (case["margin_nm"] >= 0)

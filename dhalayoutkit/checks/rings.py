@@ -17,10 +17,14 @@ ON_PATH_NM = 50
 
 @dataclass(frozen=True)
 class Gap:
-    width: float            # nm along the path
+    span: int               # half nm along the path, so a whole number
     start: tuple            # cut centres (x, y), nm
     end: tuple
     hole: kdb.Box           # the tap hole whose path it lies on
+
+    @property
+    def width(self) -> float:
+        return self.span / 2
 
 
 @dataclass(frozen=True)
@@ -44,11 +48,16 @@ class Ring:
     def widest(self):
         if not self.loops or self.bare:
             return None
-        return max(self.gaps, key=lambda gap: gap.width)
+        return max(self.gaps, key=lambda gap: gap.span)
+
+    def margin_half(self):
+        """Pitch and slack less the widest gap, in half nm: integers compared, no rounding."""
+        widest = self.widest()
+        return None if widest is None else 2 * (self.pitch + SLACK_NM) - widest.span
 
     def margin(self):
-        widest = self.widest()
-        return None if widest is None else self.pitch + SLACK_NM - widest.width
+        half = self.margin_half()
+        return None if half is None else half / 2
 
 
 # TAP LOOPS
@@ -97,22 +106,23 @@ def chebyshev(point: tuple, contour: list) -> int:
     return best
 
 
-def position(point: tuple, contour: list) -> float:
+def position(point: tuple, contour: list) -> int:
     """How far along the contour, from its first point, the point nearest to it lies."""
+    # Integers throughout: a float position gave a gap of exactly 505 nm as
+    # 505.0000000000002, which failed a ring that sat at its limit.
     px, py = point
-    best, walked = None, 0.0
+    best, walked = None, 0
     for (x0, y0), (x1, y1) in zip(contour, contour[1:] + contour[:1]):
         length = abs(x1 - x0) + abs(y1 - y0)
         if not length:
             continue
         if y0 == y1:
-            t = min(max((px - x0) / (x1 - x0), 0.0), 1.0)
+            x, y = min(max(px, min(x0, x1)), max(x0, x1)), y0
         else:
-            t = min(max((py - y0) / (y1 - y0), 0.0), 1.0)
-        x, y = x0 + t * (x1 - x0), y0 + t * (y1 - y0)
+            x, y = x0, min(max(py, min(y0, y1)), max(y0, y1))
         distance = (x - px) ** 2 + (y - py) ** 2
         if best is None or distance < best[0]:
-            best = (distance, walked + t * length)
+            best = (distance, walked + abs(x - x0) + abs(y - y0))
         walked += length
     return best[1]
 
@@ -152,7 +162,7 @@ def widest_gap(hole: kdb.Polygon, centres: list, where: str):
         if widest is None or following - at > widest[0]:
             widest = (following - at, centre, after)
     width, start, end = widest
-    return Gap(width / 2, (start[0] / 2, start[1] / 2), (end[0] / 2, end[1] / 2), box)
+    return Gap(width, (start[0] / 2, start[1] / 2), (end[0] / 2, end[1] / 2), box)
 
 
 # ONE RING
@@ -209,7 +219,7 @@ def judge(found: list) -> list:
             failures.append((ring, "ring_tap_closed", ring.tap_closed()))
         if ring.strap_closed() < 1:
             failures.append((ring, "ring_strap_closed", ring.strap_closed()))
-        margin = ring.margin()
-        if margin is None or margin < 0:
-            failures.append((ring, "ring_pitch_margin_nm", margin))
+        half = ring.margin_half()
+        if half is None or half < 0:
+            failures.append((ring, "ring_pitch_margin_nm", ring.margin()))
     return failures

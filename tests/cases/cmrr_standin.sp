@@ -13,6 +13,7 @@
 .param outp_shift = 0
 .param outn_shift = 0
 .param nb_volt = 0.5
+.param rref_volt = 0.15
 .param dp_volt = 0.45
 .param dn_volt = 0.45
 .param supply_ohm = 16.5k
@@ -26,6 +27,7 @@ exn xn VSS VDD VSS 0.55
 bdp dp VSS v = {dp_volt}
 bdn dn VSS v = {dn_volt}
 bnb nb VSS v = {nb_volt}
+brsrc rsrc VSS v = v(VDD,VSS) - {rref_volt}
 
 * outputs about vdd/2
 boutp OUTP VSS v = {vdd/2 + outp_shift} + {ap}*(v(INP,VSS) - {vdd/2}) + {bp}*(v(INN,VSS) - {vdd/2}) + {sp}*(v(VDD,VSS) - {vdd})

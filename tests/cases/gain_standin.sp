@@ -1,6 +1,12 @@
 * bridge_pga stand-in of ideal elements, for the gain bench's own arithmetic
-* the reference gate's share of VDD, global so that a later .param replaces it
+* the reference gate's share of VDD and the reference's drop across RREF, global
+* so that a later .param replaces them
 .param nb_share = 0.3
+.param rref_share = 0.1
+* nb_latch = 1 gives the reference gate a second state at 0 V, which a kick of
+* `kick` from VDD leaves during a supply ramp
+.param nb_latch = 0
+.param kick = 2p
 
 .subckt bridge_pga VDD VSS INP INN OUTP OUTN G2 G1 G0
 
@@ -22,7 +28,15 @@ exp xp VSS VDD VSS 0.45
 exn xn VSS VDD VSS 0.55
 edp dp VSS VDD VSS 0.3
 edn dn VSS VDD VSS 0.3
-enb nb VSS VDD VSS {nb_share}
+ersrc rsrc VSS VDD VSS {1 - rref_share}
+
+* reference gate: nb_share of VDD through 1 MOhm, or a latch with its states at
+* 0 V and nb_share of VDD, its edge at 0.2 of VDD; 1 pF to VSS, so that only the
+* kick moves it with VDD
+rnb nb VSS 1e6
+cnb nb VSS 1p
+ckick VDD nb {nb_latch*kick + 1f}
+bnb VSS nb i = {nb_share}*v(VDD,VSS)/1e6*({nb_latch} > 0.5 ? 0.5*(1 + tanh((v(nb,VSS) - 0.2*v(VDD,VSS))/(0.01*v(VDD,VSS) + 1e-6))) : 1)
 
 * outputs about vdd/2
 emid mid VSS VDD VSS 0.5

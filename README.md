@@ -330,8 +330,12 @@ imports nothing of the drawing code.
   (`ring_tap_closed`), li and met1 over the tap must close round it as well
   (`ring_strap_closed`), and no two neighbouring licon cuts may lie further
   apart along the loop, corners included, than the pitch plus one grid step
-  (`ring_pitch_margin_nm`, that bound less the widest gap). RC extraction
-  cannot see an open ring, so only this check holds it.
+  (`ring_pitch_margin_nm`, that bound less the widest gap). Positions along the
+  loop are whole half-nanometres and the margin is compared as an integer: with
+  float positions a landed ring with one contact moved 5 nm, a gap of exactly
+  505 nm, read -2.3e-13 nm and failed (`tests/cases/ring_pitch_landed.json`,
+  now 0 nm and a pass; 10 nm reads -5 nm and fails). RC extraction cannot see
+  an open ring, so only this check holds it.
 
 `make checks` runs it with `--judge` on every composite (5 nm in each axis,
 one dummy at each row end, closed rings, a margin of at least 0 nm) and fails
@@ -359,6 +363,10 @@ the project; it must turn a passing item into a failing one.
 |---|---|---|---|
 | ring_gap | cuts a 50 nm gap in the tap of the input pair's n-well ring, li and met1 left whole | ring_tap_closed | ring_tap_closed = 0 at every corner |
 | tap_spacing | draws every ring's tap 50 nm nearer the cell it guards | drc | difftap.3 in the input pair, in KLayout and Magic |
+
+| fault | what the patch does | must fail | caught by, in `signoff run signoff/bridge_pga.toml` |
+|---|---|---|---|
+| rf_half_units | draws each half's Rf with two res_xhigh_po units in place of four | gain_error_mismatch on the schematic | -5.484 dB at code 4, sample 26; 120 of 150 runs outside (code 0 holds) |
 
 With the tap_spacing patch, the input pair's n-well ring lies 0.245 um from
 the pair's own taps (0.495 um without it), as a `klayout.db` separation check
@@ -494,40 +502,90 @@ Where the block departs from the study's sizes:
 
 ### Operating point
 
-The gain and cmrr benches find the operating point the same way, and check it
-before any figure is read. The kit's res_xhigh_po body turns negative some tens
-of volts across a unit, and every way of solving the point that we tried
-settled in some runs on a state fed by such bodies (outputs a volt below ground,
-a negative supply current) or drove a body's voltage far enough to overflow its
-expression, an error that voids the run. Where a static method fails, ngspice
-goes on to a transient of its own and reports that run's end as the point,
-though the block can still be settling there. At sf, -40 C, 1.6 V on the first
-sizes such ends read 69 to 149 uA over the codes with microamps flowing into
-the input gates, where a 200 us transient of the block settles at 64.0 uA.
+The gain and cmrr benches find the operating point the same way, and read no
+figure from a point that is not live. Each `.ac` solves its point itself, so we
+set `option keepopinfo` and check the point that the `.ac` kept (its "AC
+Operating Point" plot), not a separate `op`: the figures come from the point
+that was checked, and a run solves it once in the common case.
 
-A point is taken when it is live and settled:
+A point is live when:
 
-- both outputs and both X nodes inside the rails, 20 to 500 uA from VDD;
-- the reference's gate nb above 0.2 V, and M2's gate above 0.2 V in each half
-  (the halves have a second state with M1 and M2 off and X, O and the cascode
-  node near 0.14 V);
-- under 1 nA into each input, which drives only gates;
-- the same supply current within 0.1 % when it is solved again after a reset,
-  because every later analysis solves the point again and a method did not
-  always land on the same state twice.
+- both outputs and both X nodes lie inside the rails;
+- 30 to 500 uA flow from VDD (45 to 155 uA over the grid and the mismatch
+  samples);
+- the reference current flows: 0.05 to 0.5 V across RREF, about 0.3 to 3 uA at
+  its 167 kOhm (0.118 to 0.258 V over the grid and the samples);
+- the reference gate nb, and M1's drains dp and dn, where M1's sinks set its
+  current, sit above 0.2 V. These are M2's gates: the halves have a second
+  state with M1 and M2 off and X, O and the cascode node near 0.14 V;
+- under 1 nA flows into each input, which drives only gates, so an unsettled
+  transient end is refused.
 
-The methods are tried in this order: classic source stepping of 20 steps
-(Newton and gmin stepping left out, `.options noopiter gminsteps=0
-srcsteps=20`), then 1 and 50 steps, gmin stepping, and transients with the
-supply ramped over 10 us at 100, 150 and 70 ns steps. Each later `.ac` starts
-from a reset with the same method. A run with no such point prints no figure.
-In the run below, 277 of 300 runs of each bench took the first method and 23
-took gmin stepping. In those 23 a source stepping attempt had failed into
-ngspice's own transient and was refused, and signoff's note that an operating
-point converged only by ngspice's transient fallback comes from their logs.
-The 600 runs took 547 s on two cores, about 1.8 core-seconds a run (in
-`signoff sim` with 8 workers a gain run cost 1.7 core-seconds and a cmrr run
-2.1), where the transient of the first gain bench cost about 5.4.
+The check is one `set livecheck = ...` line, the same in both decks (a test
+holds them equal). The methods are tried in turn, each only where the one
+before gave no live point:
+
+| order | method | why there |
+|---|---|---|
+| 1 | classic source stepping of 20 steps (`noopiter gminsteps=0 srcsteps=20`) | no run of it overflowed a body's expression in 900 runs of three sizings and the 600 below |
+| 2 | dynamic gmin stepping | the method the landed chain gave the 23 runs where 20 steps fail |
+| 3, 4 | source stepping of 1 and 50 steps | not reached in the run below |
+| 5 | a transient with the supply ramped over 10 us, 30 us long, 100 ns steps (`optran 0 0 0 100n 30u 10u`) | the fallback, once; a point still not live prints no figure |
+
+A static method that fails hands over to ngspice's own transient (10 us, no
+ramp), whose end the input-current limit has refused every time so far;
+signoff's note that an operating point converged only by ngspice's transient
+fallback comes from those runs. In the cmrr bench the INN and VDD drives solve
+their points again by the method taken, and each must also draw the first
+drive's supply current within 0.1 %.
+
+Plain `op` first, as the repairs issue asked, did not serve, and neither did
+the ramped transient as the first fallback. We ran each over the 300 gain
+conditions (`signoff sim`, 6 workers, before this change):
+
+| attempt | what it gave |
+|---|---|
+| plain `op` (Newton, then gmin and source stepping) | 297 live; 2 states fed by negative bodies (-4.8 and -5.1 mA from VDD, an output a volt below ground, at fs, -40 C, 1.4 V, code 3 and ss, 125 C, 1.6 V, code 1); 1 run voided by `Error: 2.40922e+213, 2 out of range for ^` in the body b.xdut.xrfn4.brbody during Newton's first iterations (sf, -40 C, 1.4 V, code 4) |
+| gmin stepping first (`noopiter`) | 2 runs voided by the same overflow, in dynamic gmin stepping (tt, -40 C, 1.4 V, code 2 and tt, code 4, sample 6) |
+| source stepping of 20 steps, then the ramped transient | the transient ran in the 20 runs at fs, 27 C, sf, -40 C, 1.6 V and sample 5 where 20 steps fail, and every end still drew 1.8 to 4.7 uA into the inputs at 30 us: no figure |
+
+So the chain keeps the static methods before the transient. The dead state of
+the level-shifted follower (M1 and M2 off at 15 uA) would fail both the supply
+current's 30 uA and the 0.2 V limits.
+
+`tests/test_bridge_pga_gain.py` runs the gain bench on a stand-in whose
+reference gate has a second, dead state at 0 V (`nb_latch = 1` in
+`tests/cases/gain_standin.sp`): every static method settles there, and the
+ramped transient, with a 2 pF kick from VDD, leaves it once and gives the
+stand-in's figures; without the kick the bench prints no figure. Each limit of
+the check has a case just inside and just past it on the cmrr stand-in, and a
+supply resistor altered before the INN drive by 0.09 % and 0.11 % holds the
+later drives' 0.1 %.
+
+### Run cost
+
+The core-seconds a run of each bench: the CPU time (user and system) of every
+ngspice run that one `signoff run signoff/bridge_pga.toml` started under
+`taskset -c 0,1`, over their count. We measured it with `/usr/bin/time` around
+each ngspice run, for these two runs only; it is a benchmark, not a test.
+
+| bench | runs | before (c4bb5a4) | after | fallbacks after |
+|---|---|---|---|---|
+| gain | 300 | 1.374 core-s (412.1 core-s in all) | 0.607 core-s (182.1) | 23 runs took gmin stepping, none the ramped transient |
+| cmrr | 300 | 1.988 (596.5) | 0.931 (279.2) | 23 gmin stepping, none the transient |
+| fault rf_half_units | 150 | hung in 5 runs before | 0.523 (78.5) | 10 (9 gmin stepping, 1 one-step source stepping) |
+
+The whole `signoff run` took 519 s before and 287 s after, the fault's 44 s
+included (1020 and 554 core-s). A run solved by 20 steps costs 0.53 core-s in
+the gain bench and 0.82 in the cmrr bench (three drives, three solves); one
+that needs gmin stepping costs 1.5 and 2.3, most of it in ngspice's own
+transient after the failed first way. A first run of this change, whose
+loop variable was still named `method` (ngspice passes a variable of that name
+on as its integration method and refused it with a message each time), read
+0.555 and 0.999. Every one of the 810 printed figures of the two benches is
+the same as before to the printed digit. Before, each way solved the point
+twice after a `reset`, which reloads the circuit and its models (0.3 core-s
+each), and the `.ac` solved it a third time.
 
 ### CMRR and PSRR
 
@@ -591,10 +649,11 @@ only: the search draws fingers of at most 4 um. On them, at code 0 M2 gives
 ### Figures
 
 The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
-`.ci/run` on a clean clone of 2ea4493 under `taskset -c 0,1` (300 runs of each
-bench in 547 s; each row's worst over every corner, -40, 27 and 125 C, 1.4 and
-1.6 V, and over 30 mismatch samples at tt). `signoff sim` with 8 workers gave
-the same worst figure for every row.
+`.ci/run` on a clean clone of 2ea4493 under `taskset -c 0,1` (each row's worst
+over every corner, -40, 27 and 125 C, 1.4 and 1.6 V, and over 30 mismatch
+samples at tt). `signoff sim` with 8 workers gave the same worst figure for
+every row, and the run of the repairs change under "Run cost" printed all 810
+figures of both benches the same to the printed digit.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -628,17 +687,21 @@ CMFB sink MC in the bracket at -40 C (-268 mV at sf, -40 C, 1.4 V). That
 study's operating points are its own deck's, without the benches' checks.
 
 The fault rf_half_units (`tests/faults/rf_half_units.patch`, Rf drawn with two
-units in place of four) is applied to a copy by `tests/test_bridge_pga_gain.py`,
-whose law check then misses at codes 1 to 7 (2.5 to 5.4 dB short). As a signoff
-fault on gain_error_mismatch it was not counted as caught: 5 of the 150 runs on
-the halved-Rf copy hung past the bench's 3 minutes. It stays on the pending list.
+units in place of four) is a `[[fault]]` of `signoff/bridge_pga.toml` on
+gain_error_mismatch (table under Faults), and `tests/test_bridge_pga_gain.py`
+applies it too, whose law check then misses at codes 1 to 7 (2.5 to 5.4 dB
+short). Its 150 runs on the halved-Rf copy took 44 s on two cores, and none
+hung; before the operating point was solved once (below), 5 of them hung past
+the bench's 3 minutes.
 
 Tests of the block: `tests/test_bridge_pga_netlist.py` (no ideal element and
 legal sizes in the written netlist, a planted 1 kOhm resistor and each other
 kind of ideal element refused, the decoder's truth table from ngspice),
 `tests/test_bridge_pga_gain.py` (the gain at every code against the law with
-the drawn unit counts, and the gain bench's arithmetic and live check on an
-ideal stand-in), `tests/test_cmrr_bench.py` (the cmrr bench on its stand-in),
+the drawn unit counts, and the gain bench's arithmetic, live check and fallback
+on an ideal stand-in, one with a second, dead state among them),
+`tests/test_cmrr_bench.py` (the cmrr bench on its stand-in, and a point that
+moves between its drives),
 `tests/test_cmrr_sensitivity.py` (the sensitivity study's netlist copies,
 sigmas and sums against hand values),
 `tests/test_reference.py` (the reference against its hand value, the start-up

@@ -14,5 +14,6 @@
 | loop_alpha4.sp | the same loop with gm = 50 uS and C2 = 40 pF | T0 = 4, poles 1591.5 Hz and 497.4 kHz, crossover 6.164 kHz, phase margin 103.77 deg |
 | loop_differential.sp | the two-pole loop as two halves around a differential transconductor (gm/2 of yp - yn per half), one probe a half, driven in antiphase | the half circuit is loop_two_pole, so the same T; the common mode has no loop gain |
 | lut_direct.sp | direct .op of each device kind of the device tables (pfet_01v8_lvt L 0.35 um, nfet_01v8_lvt L 2 um, nfet_03v3_nvt L 0.5 um) at forced drain currents, 4 points a kind: 3, 2, 5 and 2 fingers at \|VDS\| 0.3, 0.45, 0.8 and 0.22 V, \|VSB\| 0.2 V at the third; then three devices at fixed gate voltages with their drain current noise at 10 Hz to 1 MHz | chosen here off the tables' grid: the widths, currents, VDS and VSB fall between the tables' points; the test sets the finger width wf to 4 or 2 um |
-| gain_standin.sp | a `bridge_pga` of ideal elements for the gain bench: the code from G2..G0 (a pin above vdd/2 is high), a differential gain of -0.2, 6.1, 11.7, 18.5, 23.9, 24.2, 24.3 and 24.4 dB at codes 0 to 7 into one pole of 10 kOhm and 6.3662 pF, outputs about vdd/2 from ideal sources, the inner nets of the bench's live check, xp, xn, dp and dn at 0.45, 0.55, 0.3 and 0.3 of VDD and nb at nb_share (0.3, a global `.param`) of VDD, and 16.5 kOhm from VDD to VSS | chosen here: each code sits off its step by its own amount (+0.5 dB at code 3, +0.3 dB against 24 dB at code 6); the pole is at 1/(2 pi R C) = 2.49999 MHz and the bench's 3 dB edge at 2.49406 MHz; at 1.5 V the supply current is 90.909 uA |
-| cmrr_standin.sp | a `bridge_pga` of ideal elements for the rejection bench: OUTP = vdd/2 + outp_shift + ap (INP - vdd/2) + bp (INN - vdd/2) + sp (VDD - vdd), OUTN likewise with outn_shift, an, bn and sn; inner nets xp and xn at 0.45 and 0.55 of VDD, nb at nb_volt, dp and dn (M2's gates) at dp_volt and dn_volt, input_ohm from INP to VSS (1e15 Ohm unless a test plants an input current), and supply_ohm from VDD to VSS; every coefficient is a global `.param` that a later `.param` replaces | chosen here: ap = bn = 1, bp = an = -1 and sp = sn = 0.5 give a differential gain of 2 with no common-mode or supply term, so both figures sit at the bench's 200 dB ceiling; nb_volt 0.5 V, dp_volt and dn_volt 0.45 V and 16.5 kOhm (90.909 uA at 1.5 V) keep the point live; the outputs are ideal sources, so the 2 pF loads do not move the 1 Hz gains |
+| gain_standin.sp | a `bridge_pga` of ideal elements for the gain bench: the code from G2..G0 (a pin above vdd/2 is high), a differential gain of -0.2, 6.1, 11.7, 18.5, 23.9, 24.2, 24.3 and 24.4 dB at codes 0 to 7 into one pole of 10 kOhm and 6.3662 pF, outputs about vdd/2 from ideal sources, the inner nets of the bench's live check: xp, xn, dp and dn at 0.45, 0.55, 0.3 and 0.3 of VDD, rsrc at 1 - rref_share of VDD (0.1, so 0.15 V across RREF at 1.5 V), and nb from a current of nb_share (0.3) of VDD per MOhm into 1 MOhm and 1 pF; with nb_latch = 1 that current is switched by nb itself (a tanh edge at 0.2 of VDD, 0.01 of VDD wide), so nb has a second, dead state at 0 V, and `kick` (2 pF) from VDD to nb moves it out of that state during a supply ramp; 16.5 kOhm from VDD to VSS; every coefficient a global `.param` | chosen here: each code sits off its step by its own amount (+0.5 dB at code 3, +0.3 dB against 24 dB at code 6); the pole is at 1/(2 pi R C) = 2.49999 MHz and the bench's 3 dB edge at 2.49406 MHz; at 1.5 V the supply current is 90.909 uA; the latch's live state is 0.3 x 1.5 = 0.45 V, and a 2 pF kick over a 10 us ramp of 1.5 V gives 0.3 uA, 0.3 V across 1 MOhm, above the edge from the first microsecond (a 1 fF kick, 0.15 nA, stays under it) |
+| cmrr_standin.sp | a `bridge_pga` of ideal elements for the rejection bench: OUTP = vdd/2 + outp_shift + ap (INP - vdd/2) + bp (INN - vdd/2) + sp (VDD - vdd), OUTN likewise with outn_shift, an, bn and sn; inner nets xp and xn at 0.45 and 0.55 of VDD, nb at nb_volt, rsrc at VDD less rref_volt (0.15 V), dp and dn (M2's gates) at dp_volt and dn_volt, input_ohm from INP to VSS (1e15 Ohm unless a test plants an input current), and supply_ohm from VDD to VSS; every coefficient is a global `.param` that a later `.param` replaces | chosen here: ap = bn = 1, bp = an = -1 and sp = sn = 0.5 give a differential gain of 2 with no common-mode or supply term, so both figures sit at the bench's 200 dB ceiling; nb_volt 0.5 V, dp_volt and dn_volt 0.45 V and 16.5 kOhm (90.909 uA at 1.5 V) keep the point live; the outputs are ideal sources, so the 2 pF loads do not move the 1 Hz gains |
+| ring_pitch_landed.json | a landed ring's contact moved along its loop: the cell nfet_01v8_lvt_w10_l0p35_f40_common_centroid_ptap_abut (pitch 500 nm), its licon at 270,2270 to 440,2440 nm (flattened, on the ring's left side), moved 0, +-5 and +-10 nm in y; `tests/test_ring_check.py` draws the cell and writes the moved GDS itself | worked by hand: the contact's neighbours sit 500 nm above and below it, so a move of 5 nm leaves a widest gap of 505 nm, the pitch plus the 5 nm grid step, margin 0 (passes), and 10 nm one of 510 nm, margin -5 (fails) |
