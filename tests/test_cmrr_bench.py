@@ -172,3 +172,21 @@ def test_later_drives_hold_the_first_point(moved, live, tmp_path):
         assert NO_FIGURE in stdout
         with pytest.raises(RuntimeError):
             bench_figures(stdout)
+
+
+# A LISTED MISS: THE FALLBACK IN THE LATER DRIVES
+# Every .ac solves its operating point again, and we found no way in ngspice to
+# hand one .ac's point to the next without reloading the circuit. So where the
+# point comes only from the ramped transient, the INN and VDD drives run that
+# transient again: three in all, where the gain bench runs one. No run of the
+# signoff run reached the transient. The case runs the bench on the gain
+# bench's two-state stand-in, whose dead state only the ramp leaves.
+GAIN_STANDIN = ROOT / "tests" / "cases" / "gain_standin.sp"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the ramped transient runs once for each of the three drives")
+def test_fallback_runs_once_for_all_three_drives(tmp_path):
+    stdout = run_ngspice(BENCH.read_text(), f".param vdd={VDD}\n{GAIN_STANDIN.read_text()}", tmp_path,
+                         tail=".param gain_code=4\n.param nb_latch=1\n", notes=True)
+    assert FALLBACK in stdout and NO_FIGURE not in stdout
+    assert stdout.count("Ramptime enabled") == 1

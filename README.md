@@ -537,7 +537,12 @@ ramp), whose end the input-current limit has refused every time so far;
 signoff's note that an operating point converged only by ngspice's transient
 fallback comes from those runs. In the cmrr bench the INN and VDD drives solve
 their points again by the method taken, and each must also draw the first
-drive's supply current within 0.1 %.
+drive's supply current within 0.1 %. Every `.ac` solves its point anew, and we
+found no way to hand one `.ac`'s point to the next without reloading the
+circuit, so a cmrr point that only the ramped transient reaches is reached by
+it three times, once a drive. That is a listed miss (a strict xfail in
+`tests/test_cmrr_bench.py`, on the two-state stand-in); no run of the run below
+reached the transient.
 
 Plain `op` first, as the repairs issue asked, did not serve, and neither did
 the ramped transient as the first fallback. We ran each over the 300 gain
@@ -576,7 +581,9 @@ each ngspice run, for these two runs only; it is a benchmark, not a test.
 | fault rf_half_units | 150 | hung in 5 runs before | 0.523 (78.5) | 10 (9 gmin stepping, 1 one-step source stepping) |
 
 The whole `signoff run` took 519 s before and 287 s after, the fault's 44 s
-included (1020 and 554 core-s). A run solved by 20 steps costs 0.53 core-s in
+included (1020 and 554 core-s). In `.ci/run` on a clean clone of b9191e4 under
+`taskset -c 0,1` its stage took 314 s, against 607 s for c4bb5a4, and the whole
+of CI 1040 s against 1372 s. A run solved by 20 steps costs 0.53 core-s in
 the gain bench and 0.82 in the cmrr bench (three drives, three solves); one
 that needs gmin stepping costs 1.5 and 2.3, most of it in ngspice's own
 transient after the failed first way. A first run of this change, whose
