@@ -545,14 +545,16 @@ it three times, once a drive. That is a listed miss (a strict xfail in
 reached the transient.
 
 Plain `op` first, as the repairs issue asked, did not serve, and neither did
-the ramped transient as the first fallback. We ran each over the 300 gain
-conditions (`signoff sim`, 6 workers, before this change):
+the ramped transient as the first fallback. We ran the first two over the 300
+gain conditions (`signoff sim`, 6 workers, before this change), and the third
+on the 23 conditions where the chain's 20 steps fail (their decks from the
+signoff run of c4bb5a4 with a new `.control` block, run by hand):
 
 | attempt | what it gave |
 |---|---|
 | plain `op` (Newton, then gmin and source stepping) | 297 live; 2 states fed by negative bodies (-4.8 and -5.1 mA from VDD, an output a volt below ground, at fs, -40 C, 1.4 V, code 3 and ss, 125 C, 1.6 V, code 1); 1 run voided by `Error: 2.40922e+213, 2 out of range for ^` in the body b.xdut.xrfn4.brbody during Newton's first iterations (sf, -40 C, 1.4 V, code 4) |
 | gmin stepping first (`noopiter`) | 2 runs voided by the same overflow, in dynamic gmin stepping (tt, -40 C, 1.4 V, code 2 and tt, code 4, sample 6) |
-| source stepping of 20 steps, then the ramped transient | the transient ran in the 20 runs at fs, 27 C, sf, -40 C, 1.6 V and sample 5 where 20 steps fail, and every end still drew 1.8 to 4.7 uA into the inputs at 30 us: no figure |
+| source stepping of 20 steps, then the ramped transient | 20 steps failed in 20 of the 23 in that trial (fs, 27 C; sf, -40 C, 1.6 V; sample 5), the transient ran there, and every end still drew 1.8 to 4.7 uA into the inputs at 30 us, which the live check refuses; the other 3 solved by 20 steps there |
 
 So the chain keeps the static methods before the transient. The dead state of
 the level-shifted follower (M1 and M2 off at 15 uA) would fail both the supply
