@@ -548,7 +548,7 @@ Plain `op` first, as the repairs issue asked, did not serve, and neither did
 the ramped transient as the first fallback. We ran the first two over the 300
 gain conditions (`signoff sim`, 6 workers, before this change), and the third
 on the 23 conditions where the chain's 20 steps fail (their decks from the
-signoff run of c4bb5a4 with a new `.control` block, run by hand):
+signoff run of c4bb5a4 with a new `.control` block, each run in ngspice outside signoff):
 
 | attempt | what it gave |
 |---|---|
