@@ -49,6 +49,7 @@ matched: $(STAMP)
 checks: gds matched netlists
 	$(PY) -m dhalayoutkit.checks build/checks/matched.json --judge
 	$(PY) -m dhalayoutkit.checks.ideal build/spice/bridge_pga.spice
+	$(PY) -m dhalayoutkit.checks.companions build/spice/bridge_pga.spice build/spice/bridge_pga_companions.sp
 
 # Magic's RC netlists of every cell, as signoff's benches simulate them
 pex: gds netlists

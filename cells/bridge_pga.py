@@ -26,7 +26,7 @@ RES, MIM = "res_xhigh_po", "cap_mim_m3_1"
 UNIT_W = 1.41
 HEAD_OHM = 188.2                 # one head at w = 1.41 um, as the study cell's lxhp
 SHEET_OHM = 2000.0
-POLY_CD = 0.028                  # the model's 0.056 um width offset, per side
+POLY_CD = T.RES_MODEL_WIDTH_CUT / 2             # the model's width offset, per side
 RS_SERIES = 6
 RF_SERIES = 4
 
@@ -69,12 +69,12 @@ def snap(value_um: float) -> float:
 def body_ohm(length_um: float, width_um: float = UNIT_W) -> float:
     """Nominal resistance of one body, heads included (study cell's lxhp, inverted)."""
     eff = width_um - 2 * POLY_CD
-    return SHEET_OHM * (length_um - 0.0592) / eff + 2 * HEAD_OHM / (width_um - 2 * POLY_CD + 1.41)
+    return SHEET_OHM * (length_um - T.RES_MODEL_LENGTH_CUT) / eff + 2 * HEAD_OHM / (width_um - 2 * POLY_CD + 1.41)
 
 
 def unit_length(ohm: float, width_um: float = UNIT_W) -> float:
     eff = width_um - 2 * POLY_CD
-    return snap((ohm - 2 * HEAD_OHM / (width_um - 2 * POLY_CD + 1.41)) * eff / SHEET_OHM + 0.0592)
+    return snap((ohm - 2 * HEAD_OHM / (width_um - 2 * POLY_CD + 1.41)) * eff / SHEET_OHM + T.RES_MODEL_LENGTH_CUT)
 
 
 @dataclass(frozen=True)
@@ -138,12 +138,14 @@ def scaled(d: Description, ratio: float) -> Description:
 class Lines:
     def __init__(self):
         self.lines = []
+        self.bodies = []        # (instance, description) of every res_xhigh_po
 
     def mos(self, inst, d, drain, gate, source, bulk):
         self.lines.append(spice.mos_line(inst, d, drain, gate, source, bulk))
 
     def res(self, inst, d, a, b, body="VSS"):
         self.lines.append(res_line(inst, d, a, b, body))
+        self.bodies.append((f"X{inst}", d))
 
     def cap(self, inst, d, top, bot):
         self.lines.append(mim_line(inst, d, top, bot))
@@ -296,7 +298,7 @@ def reference_resistor(s: Sizes) -> list:
     return [REF_R] * 2
 
 
-def netlist(s: Sizes) -> str:
+def block_lines(s: Sizes) -> Lines:
     dev = half_devices(s)
     unit = resistor_unit(s)
     n = Lines()
@@ -306,8 +308,51 @@ def netlist(s: Sizes) -> str:
     n.lines.append(f"XDEC G2 G1 G0 swb1 swb2 swb3 swb4 VDD VSS {DECODER}")
     reference(n, s, dev)
     cmfb(n, s, dev)
-    return decoder() + spice.subckt(NAME, PORTS, n.lines,
+    return n
+
+
+def netlist(s: Sizes) -> str:
+    return decoder() + spice.subckt(NAME, PORTS, block_lines(s).lines,
                                     comment=f"{NAME}: written by cells/bridge_pga.py from study/sizes.toml")
+
+
+# NOISE COMPANIONS
+# ngspice gives the res_xhigh_po body no thermal noise. Beside each body a bench
+# places a plain resistor of the body's value whose noise voltage drives 1/R
+# across the body's inner nets t1 and t2: 4kT/R into the body, and no load.
+# The value is the kit's body at zero bias, with the corner's sheet resistance
+# and poly CD, flat in temperature as ngspice simulates the body.
+INSTANCE = "xdut"                # the block's instance in every bench
+COMPANIONS = f"{NAME}_companions.sp"
+
+
+def body_parameter(d: Description) -> str:
+    return f"rbody_w{spice.fmt(d.w).replace('.', 'p')}_l{spice.fmt(d.l).replace('.', 'p')}"
+
+
+def body_expression(d: Description) -> str:
+    """The kit's zero-bias body resistance of d, in its own global parameters."""
+    w, l = spice.fmt(d.w), spice.fmt(d.l)
+    narrow, slope = T.RES_MODEL_NARROW
+    return (f"sw_sky130_fd_pr__res_xhigh_po_rs*({l}-{T.RES_MODEL_LENGTH_CUT})"
+            f"/({w}-{T.RES_MODEL_WIDTH_CUT}+2*sw_polycd-{slope}*max({narrow}-{w},0))")
+
+
+def companions(s: Sizes) -> str:
+    bodies = block_lines(s).bodies
+    out = [f"* {NAME}: noise companions of its {len(bodies)} res_xhigh_po bodies, written by "
+           f"cells/bridge_pga.py from study/sizes.toml for the instance {INSTANCE}"]
+    seen = {}
+    for _, d in bodies:
+        seen.setdefault(body_parameter(d), d)
+    for name, d in seen.items():
+        out.append(f".param {name} = {{{body_expression(d)}}}")
+    for inst, d in bodies:
+        key = inst.lower()
+        path = f"{INSTANCE}.{key}"
+        out.append(f"rz{key} nz{key} 0 {{{body_parameter(d)}}}")
+        out.append(f"gz{key} {path}.t1 {path}.t2 nz{key} 0 {{1/{body_parameter(d)}}}")
+    return "\n".join(out) + "\n"
 
 
 def main(argv=None) -> int:
@@ -316,9 +361,11 @@ def main(argv=None) -> int:
     ap.add_argument("folder", nargs="?", default="build/spice")
     ap.add_argument("--sizes", type=Path, default=SIZES)
     a = ap.parse_args(argv)
-    path = Path(a.folder) / f"{NAME}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist(Sizes.load(a.sizes)))
+    folder = Path(a.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes = Sizes.load(a.sizes)
+    (folder / f"{NAME}.spice").write_text(netlist(sizes))
+    (folder / COMPANIONS).write_text(companions(sizes))
     return 0
 
 

@@ -149,6 +149,10 @@ URPM_W = 1270           # urpm.1a
 NPC_ENC_RES = 95        # as Magic's cifoutput grows NPC round the resistor
 PSDM_ENC_RES = 110
 RES_DIFF_S = 480        # poly.9, resistor to diffusion or tap
+# the kit's body model at zero bias, in um: sheet (l - cut) / (w - cut + 2 polycd - narrow)
+RES_MODEL_LENGTH_CUT = 0.0592
+RES_MODEL_WIDTH_CUT = 0.056
+RES_MODEL_NARROW = (0.69, 0.0672)   # current crowding below w = 0.69 um: slope times (0.69 - w)
 # MIM capacitor, cap_mim_m3_1
 CAPM_MIN = 1000         # capm.1
 CAPM_MAX = 30000        # the kit's PCell ceiling; a larger capacitor is an array

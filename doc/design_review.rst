@@ -74,9 +74,13 @@ repository yet. The sizing study's figures below come from the run of
      - ``study/report.md``, section (14): the re-derived form carries the X
        source, M2, M3 and the load as currents at X (Rs^2/2 and Rs^2/(2
        alpha^2)); the X source alone is 9.0 nV/rtHz of the study cell's
-       20.5. Every res_xhigh_po body has its noise companion. The table at
-       125 C is the next step's; spec noise_100k
-     - expression held; 125 C table open, part 3
+       20.5. Every res_xhigh_po body has its noise companion. On the block,
+       ``benches/noise.sp`` runs noise_100k over the grid, 125 C included:
+       30.33 nV/rtHz at worst (ss, 125 C, 1.4 V), where
+       ``study/block/noise.md`` gives M1's sinks 43 % of the power, M1 39 %,
+       the Rs bodies 11 %, M2 3 % and the X sources 2.2 %
+     - expression held; the block's 125 C figures run, noise_100k missed on
+       the schematic (the level-shifted follower next)
    * - R7
      - the loop probe may have nothing to measure, and the compensation fault nothing to catch
      - ``study/report.md``, section (22): Tian probes at Rf's terminals on X,
@@ -161,8 +165,15 @@ repository yet. The sizing study's figures below come from the run of
        fifth of that. In a run of the same decks the unit read 10.44, 11.85 and
        13.63 nV/rtHz, each within 0.01 % of 4kTR, and 1.3 to 1.6 nV/rtHz
        without the companion. The study deck carries a companion beside each
-       body of the cell whose noise it reports
-     - covered for the study; the noise bench open, part 3
+       body of the cell whose noise it reports. For the block, ``make
+       netlists`` writes a companion for each of its 101 bodies from the
+       description, and ``make checks`` refuses a body without one;
+       ``tests/test_noise_bench.py`` holds the count, a planted body, and each
+       value against the kit's body at zero bias at nominal, high and low
+       sheet resistance (within 1e-5). Without the companions the noise bench
+       read 21.93 against 23.47 nV/rtHz at tt, 27 C, 1.5 V
+     - covered for the study and the noise bench on the schematic; the
+       extracted netlist's names come with the layout
    * - R15
      - code 0 takes away the CMFB's sense or its range
      - the block opens Rs at code 0 (every switch off, ``bridge_pga_decoder``'s

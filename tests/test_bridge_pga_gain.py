@@ -352,12 +352,13 @@ def test_static_method_takes_a_live_point_without_a_transient(tmp_path):
     assert LIVE_METHOD in stdout and ramps(stdout) == 0
 
 
-def test_both_benches_hold_the_same_live_check():
-    def check(bench):
-        [line] = [line for line in (ROOT / "benches" / bench).read_text().splitlines()
+@pytest.mark.parametrize("bench", ["cmrr.sp", "noise.sp", "trnoise.sp"])
+def test_every_block_bench_holds_the_gain_bench_live_check(bench):
+    def check(name):
+        [line] = [line for line in (ROOT / "benches" / name).read_text().splitlines()
                   if line.startswith("set livecheck = ")]
         return line
-    assert check("gain.sp") == check("cmrr.sp")
+    assert check(bench) == check("gain.sp")
 
 
 @pytest.mark.parametrize("net", ["rsrc", "dn"])

@@ -502,8 +502,8 @@ Where the block departs from the study's sizes:
 
 ### Operating point
 
-The gain and cmrr benches find the operating point the same way, and read no
-figure from a point that is not live. Each `.ac` solves its point itself, so we
+The gain, cmrr and noise benches find the operating point the same way, and
+read no figure from a point that is not live. Each `.ac` solves its point itself, so we
 set `option keepopinfo` and check the point that the `.ac` kept (its "AC
 Operating Point" plot), not a separate `op`: the figures come from the point
 that was checked, and a run solves it once in the common case.
@@ -521,8 +521,8 @@ A point is live when:
 - under 1 nA flows into each input, which drives only gates, so an unsettled
   transient end is refused.
 
-The check is one `set livecheck = ...` line, the same in both decks (a test
-holds them equal). The methods are tried in turn, each only where the one
+The check is one `set livecheck = ...` line, the same in every deck of the
+block (a test holds each equal to the gain bench's). The methods are tried in turn, each only where the one
 before gave no live point:
 
 | order | method | why there |
@@ -581,6 +581,15 @@ each ngspice run, for these two runs only; it is a benchmark, not a test.
 | gain | 300 | 1.374 core-s (412.1 core-s in all) | 0.607 core-s (182.1) | 23 runs took gmin stepping, none the ramped transient |
 | cmrr | 300 | 1.988 (596.5) | 0.931 (279.2) | 23 gmin stepping, none the transient |
 | fault rf_half_units | 150 | hung in 5 runs before | 0.523 (78.5) | 10 (9 gmin stepping, 1 one-step source stepping) |
+| noise (this change) | 30 | | 1.50 (45.0) | 3 gmin stepping |
+| trnoise (this change) | 1 | | 36.6 | gmin stepping, as 20 steps fail in its transient |
+
+The noise and trnoise rows come from `signoff sim signoff/bridge_pga.toml noise
+--schematic` under `taskset -c 0,1` and `signoff sim ... trnoise --schematic`
+under `taskset -c 0`, timed the same way. A noise run solved by 20 steps costs
+1.0 to 1.6 core-s, because `.noise` solves the point a second time, and one
+that needs gmin stepping 3.3 to 4.1. The trnoise run spends about 90 % of its
+time in the 64 us transient.
 
 The whole `signoff run` took 519 s before and 287 s after, the fault's 44 s
 included (1020 and 554 core-s). In `.ci/run` on a clean clone of b9191e4 under
@@ -655,6 +664,122 @@ and repeat checks). The drawn sizes differ from attempt 4 in finger count
 only: the search draws fingers of at most 4 um. On them, at code 0 M2 gives
 37 %, the CMFB sink MC 30 %, M3 11 % and Rf 9 % of the predicted variance.
 
+### Noise
+
+ngspice gives the res_xhigh_po body no thermal noise (finding R14), so a noise
+deck that leaves out one body reads low. `make netlists` therefore writes,
+beside the block's netlist and from the same description, a companion for
+every body, `build/spice/bridge_pga_companions.sp`. Each companion is a plain
+resistor of the body's value, whose noise voltage drives a transconductance of
+1/R across the body's inner nets t1 and t2, reached by hierarchical name under
+the bench's instance `xdut` (`xdut.xrfp1.t1`). It injects 4kT/R and loads
+nothing. A body added to the description gets its companion with it, and
+`make checks` runs `python -m dhalayoutkit.checks.companions`, which reads
+both files and fails on a body without a companion, a companion without a
+body, a value of another size, or a line of another form.
+
+The value is the kit's body resistance at zero bias, written in the kit's own
+parameters (`sw_sky130_fd_pr__res_xhigh_po_rs` and `sw_polycd`), so it follows
+the corner's sheet resistance, and it is flat in temperature as ngspice
+simulates the body (finding R13). At the operating points of the run below,
+the kit's voltage and substrate terms move a body by at most 0.082 % (RREF1,
+whose r1 end sits at 1.54 V over its substrate), so a companion's density is
+off by 0.041 % at most. The largest voltage across a body is 230 mV on RVC,
+where the terms move it by under 0.001 %.
+
+The noise bench, `benches/noise.sp`, drives the inputs from one noiseless
+source `vdif` through two ideal halves (+0.5 and -0.5) at VDD/2, with G2..G0
+from `{gain_code}` and 2 pF on each output. It finds its point as the gain
+bench does, reads the differential gain from the `.ac` of that point, and runs
+`.noise` of v(outp, outn) at 100 Hz, 1, 10 and 100 kHz. en_100k and en_100 are
+the output density over the differential gain at the same frequency, in
+nV/rtHz. `.noise` solves its own point, from scratch, by the way that gave the
+live one, so the bench also requires M1's gm on each side to come back within
+1e-6 of the live point's before it prints a figure. Each run writes the noise
+plot and the operating point to its folder (`noise_spectrum.raw`,
+`noise_op.raw`), from which `python -m study.block.noise` writes
+`study/block/noise.md`.
+
+| figure | definition |
+|---|---|
+| en_100k | density of v(outp, outn) at 100 kHz over the differential gain there (row noise_100k, 24 dB) |
+| en_100 | the same at 100 Hz (stretch row noise_100) |
+
+On the schematic, in a `signoff run signoff/bridge_pga.toml` of this change
+(under `taskset -c 2,3`), the block misses noise_100k at 28 of its 30
+conditions, by 30.33 nV/rtHz at worst against 20, and the stretch row noise_100
+at all 30. `study/block/noise.md` holds every condition's figures. The worst
+of the two supplies, en_100k (en_100) in nV/rtHz:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 21.73 (285) | 23.74 (328) | 27.15 (389) |
+| ss | 24.16 (274) | 26.43 (318) | 30.33 (380) |
+| ff | 19.25 (301) | 21.06 (342) | 24.29 (401) |
+| sf | 21.90 (271) | 24.04 (316) | 27.68 (378) |
+| fs | 21.41 (307) | 23.24 (345) | 27.88 (412) |
+
+At the worst condition for en_100k (ss, 125 C, 1.4 V) the five largest
+contributions, in ngspice's per-device noise referred to the input, are M1's
+sinks MDp and MDn (14.04 nV/rtHz each, 21.4 % of the power each) and M1p and
+M1n (13.31, 19.3 % each), then M2p (3.64, 1.4 %). By kind, the sinks give
+43 %, M1 39 %, the 90 Rs bodies 11 %, M2 2.9 % and the X sources 2.2 %. At
+100 Hz the sinks' flicker noise is 96.5 % of the power (fs, 125 C, 1.4 V).
+Both point at the level-shifted follower of architecture section 5.6: a sink
+at a quiet level and more gm in M1.
+
+The cross-check, `benches/trnoise.sp`, feeds INP and INN from VDD/2 through
+1 kOhm each (the bridge's arms), with a transient noise source of 4kTR in
+series with each arm, and compares the rms of a transient's differential
+output over a band with the `.noise` of the same two resistors over the same
+band. ngspice's `trnoise` source draws a new sequence in every run whatever
+`.option seed` says (8 runs of one deck gave 8 values), which would make the
+row a new draw each time. The arms therefore take `trrandom` Gaussian samples,
+which follow the run's seed, held for 125 ns and scaled at the circuit
+temperature itself to 4kTR at low frequency.
+
+| choice | value | reason |
+|---|---|---|
+| code | 4 (24 dB) | the noise row's step |
+| band | FFT bins 2 to 224, 23 kHz to 3.5 MHz | past the 2 MHz edge at 24 dB, above which the block falls 12 dB an octave |
+| record | 512 samples of 125 ns (64 us) after 500 ns at the checked point | about 136 independent bins of the block's noise, so one seed's draw lies within about 4 % (1 sigma) |
+| output grid | 31.25 ns, 2048 points, no window | nothing above the band folds back; each bin's power is half its magnitude squared |
+| step limit | 31.25 ns | in a trial of 11 tones, steps of up to 50 ns (as `trnoise`'s breakpoints left them) read the block 6 % low at 2 MHz against `.ac`, and a quarter sample left 0.4 % |
+| `.noise` shaping | the arms' density times sinc^2 of f times 125 ns | the held samples' own spectrum, 0.91 of the arms' power in the band on the block |
+
+The deck solves each way's point with a transient of one step before the arms
+move, checks it, and requires the `.noise` of that way to bring back M1's gm
+within 1e-6, because source stepping passes in `.noise` and fails in a
+transient on the block at tt (a singular matrix at `xdut.rs8b1`, then
+ngspice's own transient ends off the point). The long transient's point at
+0 s must draw the checked supply current within 0.1 %. On the schematic at tt
+it read ratio 1.0248 (rms 151.3 against 147.6 uV), by dynamic gmin stepping,
+in the same run.
+
+Tests (`tests/test_noise_bench.py`, `tests/test_trnoise_bench.py`):
+
+- the companions' count against the bodies', a body planted in the netlist
+  without one (refused by the check and by its command), a body added to the
+  description (it gets one), and garbled companion lines;
+- each of the three body sizes' companion value against the kit's body at
+  zero bias, at nominal, high and low sheet resistance, within 1e-5; the
+  voltage and substrate terms against ngspice at 0.3 V across and 1.4 V
+  from the substrate, within 2e-6;
+- the bench's input referral on a stand-in of two known resistors into an
+  ideal differential gain (`tests/cases/noise_standin.sp`): 25.75 nV/rtHz by
+  hand within 1 % at 100 Hz and 100 kHz, at two gains and with the pole below
+  100 kHz, so a single-ended referral (twice that), a density taken for power
+  or a gain read at another frequency fails; a dead point, and a `.noise`
+  point whose gm moved 1e-5 (1e-7 passes), print no figure;
+- the trnoise bench on a stand-in gain into one pole
+  (`tests/cases/trnoise_standin.sp`): the `.noise` rms against Simpson's rule
+  over the hand density within 0.2 % at -40, 27 and 125 C, the pooled
+  transient rms of 16 seeds within 4 % of it, each seed's ratio within the
+  row, a seed that repeats its draw, and every refusal of the deck (a dead
+  point, a point that moves, a short record, a missing arm);
+- the study's reading of ngspice's raw files, its ranking in both orders, and
+  a garbled or missing file.
+
 ### Figures
 
 The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
@@ -677,6 +802,9 @@ figures of both benches the same to the printed digit.
 | cmrr_mismatch, code 3 | at least 60 dB | 76.21 dB | sample 2 | met |
 | cmrr_mismatch, code 4 | at least 60 dB | 73.73 dB | sample 2 | met |
 | psrr (stretch) | at least 60 dB | 77.44 dB | sample 26 | met |
+| noise_100k | at most 20 nV/rtHz | 30.33 nV/rtHz | ss, 125 C, 1.4 V | missed, 28 of 30 runs (this change's run) |
+| noise_100 (stretch) | at most 200 nV/rtHz | 412.4 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 (this change's run) |
+| noise_cross_check | 0.8 to 1.25 | 1.0248 | tt | met (this change's run) |
 
 The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
 |VTH| falls, X sits near 0.58 V with the inputs at 0.7 V and M1's drain at M2's
@@ -714,12 +842,14 @@ moves between its drives),
 `tests/test_cmrr_sensitivity.py` (the sensitivity study's netlist copies,
 sigmas and sums against hand values),
 `tests/test_reference.py` (the reference against its hand value, the start-up
-deck with and without RSK) and `tests/test_bracket.py`.
+deck with and without RSK), `tests/test_bracket.py`, and
+`tests/test_noise_bench.py` and `tests/test_trnoise_bench.py` (under Noise).
 
 Study decks of the block live under `study/block/` (a folder the sizing digest
 does not read): `op.sp` and `reference.py` hold the reference against its hand
 value, `startup.sp` starts the block from all nodes at 0 V with and without the
 start-up device, `bracket.py` runs the block with every res_xhigh_po body
 scaled by its model's temperature coefficients (finding R13), writing
-`study/block/bracket.md`, and `cmrr_sensitivity.py` writes
-`study/block/cmrr_sensitivity.md`.
+`study/block/bracket.md`, `cmrr_sensitivity.py` writes
+`study/block/cmrr_sensitivity.md`, and `noise.py` writes `study/block/noise.md`
+from the noise bench's run folders of a signoff run.

@@ -17,3 +17,5 @@
 | gain_standin.sp | a `bridge_pga` of ideal elements for the gain bench: the code from G2..G0 (a pin above vdd/2 is high), a differential gain of -0.2, 6.1, 11.7, 18.5, 23.9, 24.2, 24.3 and 24.4 dB at codes 0 to 7 into one pole of 10 kOhm and 6.3662 pF, outputs about vdd/2 from ideal sources, the inner nets of the bench's live check: xp, xn, dp and dn at 0.45, 0.55, 0.3 and 0.3 of VDD, rsrc at 1 - rref_share of VDD (0.1, so 0.15 V across RREF at 1.5 V), and nb from a current of nb_share (0.3) of VDD per MOhm into 1 MOhm and 1 pF; with nb_latch = 1 that current is switched by nb itself (a tanh edge at 0.2 of VDD, 0.01 of VDD wide), so nb has a second, dead state at 0 V, and `kick` (2 pF) from VDD to nb moves it out of that state during a supply ramp; 16.5 kOhm from VDD to VSS; every coefficient a global `.param` | chosen here: each code sits off its step by its own amount (+0.5 dB at code 3, +0.3 dB against 24 dB at code 6); the pole is at 1/(2 pi R C) = 2.49999 MHz and the bench's 3 dB edge at 2.49406 MHz; at 1.5 V the supply current is 90.909 uA; the latch's live state is 0.3 x 1.5 = 0.45 V, and a 2 pF kick over a 10 us ramp of 1.5 V gives 0.3 uA, 0.3 V across 1 MOhm, above the edge from the first microsecond (a 1 fF kick, 0.15 nA, stays under it) |
 | cmrr_standin.sp | a `bridge_pga` of ideal elements for the rejection bench: OUTP = vdd/2 + outp_shift + ap (INP - vdd/2) + bp (INN - vdd/2) + sp (VDD - vdd), OUTN likewise with outn_shift, an, bn and sn; inner nets xp and xn at 0.45 and 0.55 of VDD, nb at nb_volt, rsrc at VDD less rref_volt (0.15 V), dp and dn (M2's gates) at dp_volt and dn_volt, input_ohm from INP to VSS (1e15 Ohm unless a test plants an input current), and supply_ohm from VDD to VSS; every coefficient is a global `.param` that a later `.param` replaces | chosen here: ap = bn = 1, bp = an = -1 and sp = sn = 0.5 give a differential gain of 2 with no common-mode or supply term, so both figures sit at the bench's 200 dB ceiling; nb_volt 0.5 V, dp_volt and dn_volt 0.45 V and 16.5 kOhm (90.909 uA at 1.5 V) keep the point live; the outputs are ideal sources, so the 2 pF loads do not move the 1 Hz gains |
 | ring_pitch_landed.json | a landed ring's contact moved along its loop: the cell nfet_01v8_lvt_w10_l0p35_f40_common_centroid_ptap_abut (pitch 500 nm), its licon at 270,2270 to 440,2440 nm (flattened, on the ring's left side), moved 0, +-5 and +-10 nm in y; `tests/test_ring_check.py` draws the cell and writes the moved GDS itself | worked by hand: the contact's neighbours sit 500 nm above and below it, so a move of 5 nm leaves a widest gap of 505 nm, the pitch plus the 5 nm grid step, margin 0 (passes), and 10 nm one of 510 nm, margin -5 (fails) |
+| noise_standin.sp | a `bridge_pga` of ideal elements for the noise bench: rnp (10 kOhm) from INP and rnn (30 kOhm) from INN into the control of a differential gain `gain` (16), then one pole at `fpole` (20 kHz) of noiseless controlled sources and a capacitor, outputs about vdd/2; the live check's inner nets as in gain_standin.sp with nb at nb_share (0.3) of VDD; two pfet_01v8_lvt diodes XM1p and XM1n (2/0.5 um at 5 uA each) apart from the signal, for the bench's gm check; 16.5 kOhm from VDD to VSS; every coefficient a global `.param` | worked by hand: no current flows in rnp or rnn, so the input-referred density is sqrt(4kT (rnp + rnn)) = 25.75 nV/rtHz at 27 C at every frequency and gain; a single-ended referral would read twice that, and a gain taken at 1 kHz five times it at 100 kHz |
+| trnoise_standin.sp | a `bridge_pga` of ideal elements for the trnoise bench: a differential gain of 16 (`standin_gain`) into one pole of 100 kOhm and 0.795775 pF (2.0000 MHz), outputs about vdd/2, the live check's inner nets, the two M1 diodes of noise_standin.sp, 16.5 kOhm from VDD to VSS | worked by hand in the trnoise tests: each arm's 4kTR through the gain and the pole, shaped by sinc^2 of the 125 ns sample, over the bench's band (bins 2 to 224 of 15.625 kHz) by Simpson's rule, checked against the closed form 8kTR G^2 fp (atan(f2/fp) - atan(f1/fp)) without the shaping; the pole's 100 kOhm adds its own noise, which the figure must leave out |
