@@ -591,6 +591,12 @@ under `taskset -c 0`, timed the same way. A noise run solved by 20 steps costs
 that needs gmin stepping 3.3 to 4.1. The trnoise run spends about 90 % of its
 time in the 64 us transient.
 
+In `.ci/run` on a clean clone of 4104824 (this change) under `taskset -c 0,1`,
+the block's stage took 566 s and the whole of CI 1737 s. The build (650 s
+against 403) and the primitives' stage (344 s against 265) took longer in the
+same run with no change of theirs, so the machine ran slower than on the day
+of the figures below.
+
 The whole `signoff run` took 519 s before and 287 s after, the fault's 44 s
 included (1020 and 554 core-s). In `.ci/run` on a clean clone of b9191e4 under
 `taskset -c 0,1` its stage took 314 s, against 607 s for c4bb5a4, and the whole
@@ -706,7 +712,8 @@ plot and the operating point to its folder (`noise_spectrum.raw`,
 | en_100 | the same at 100 Hz (stretch row noise_100) |
 
 On the schematic, in a `signoff run signoff/bridge_pga.toml` of this change
-(under `taskset -c 2,3`), the block misses noise_100k at 28 of its 30
+(under `taskset -c 2,3`, and the same 60 figures in `.ci/run` on a clean clone
+of 4104824), the block misses noise_100k at 28 of its 30
 conditions, by 30.33 nV/rtHz at worst against 20, and the stretch row noise_100
 at all 30. `study/block/noise.md` holds every condition's figures. The worst
 of the two supplies, en_100k (en_100) in nV/rtHz:
@@ -733,10 +740,10 @@ The cross-check, `benches/trnoise.sp`, feeds INP and INN from VDD/2 through
 series with each arm, and compares the rms of a transient's differential
 output over a band with the `.noise` of the same two resistors over the same
 band. ngspice's `trnoise` source draws a new sequence in every run whatever
-`.option seed` says (8 runs of one deck gave 8 values), which would make the
-row a new draw each time. The arms therefore take `trrandom` Gaussian samples,
-which follow the run's seed, held for 125 ns and scaled at the circuit
-temperature itself to 4kTR at low frequency.
+`.option seed` says (8 runs of one deck at one seed gave 8 values), which
+would make the row a new draw each time. The arms therefore take `trrandom`
+Gaussian samples, which follow the run's seed, held for 125 ns and scaled at
+the circuit temperature itself to 4kTR at low frequency.
 
 | choice | value | reason |
 |---|---|---|
@@ -754,7 +761,9 @@ transient on the block at tt (a singular matrix at `xdut.rs8b1`, then
 ngspice's own transient ends off the point). The long transient's point at
 0 s must draw the checked supply current within 0.1 %. On the schematic at tt
 it read ratio 1.0248 (rms 151.3 against 147.6 uV), by dynamic gmin stepping,
-in the same run.
+in the same run. The same deck run in ngspice outside signoff at seeds 2 to 7
+read 0.956 to 1.065; over the seven seeds the mean is 0.997 and the spread
+3.9 % (1 sigma), as the record's length predicts.
 
 Tests (`tests/test_noise_bench.py`, `tests/test_trnoise_bench.py`):
 
