@@ -2,8 +2,8 @@
 * The inputs sit at vdd/2, driven by one noiseless source vdif through two ideal
 * halves (+0.5 and -0.5), so that vdif is the differential input. G2..G0 take
 * gain_code's bits at 0 V or vdd; 2 pF from each output to ground. en_100k and
-* en_100 are the density of v(outp, outn) over the differential gain |vd| at the
-* same frequency, in nV/rtHz. Every res_xhigh_po body of the block carries its
+* en_100 are the density of v(outp, outn) over the differential gain, from vdif
+* to v(outp, outn), at the same frequency, in nV/rtHz. Every res_xhigh_po body of the block carries its
 * noise companion, written with the netlist by `make netlists`, since ngspice
 * gives the body no thermal noise.
 

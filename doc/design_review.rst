@@ -170,8 +170,9 @@ repository yet. The sizing study's figures below come from the run of
        description, and ``make checks`` refuses a body without one;
        ``tests/test_noise_bench.py`` holds the count, a planted body, and each
        value against the kit's body at zero bias at nominal, high and low
-       sheet resistance (within 1e-5). Without the companions the noise bench
-       read 21.93 against 23.47 nV/rtHz at tt, 27 C, 1.5 V
+       sheet resistance (within 1e-5). The noise bench's deck at tt, 27 C,
+       1.5 V, run in ngspice outside signoff without its companion lines, read
+       21.93 against 23.47 nV/rtHz with them
      - covered for the study and the noise bench on the schematic; the
        extracted netlist's names come with the layout
    * - R15

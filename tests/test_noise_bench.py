@@ -85,6 +85,7 @@ def test_companion_of_another_size_fails():
     ("-0.0672*max(0.69-0.69,0))}", "-0.0672*min(0.69-0.69,0))}"),                      # a call of another kind
     ("{sw_sky130_fd_pr__res_xhigh_po_rs*(45-", "{sw_sky130_fd_pr__res_xhigh_po_rs*(45-("),  # unbalanced
     (".param rbody_w0p69_l45", "param rbody_w0p69_l45"),                                 # garbled card
+    ("rzxrfp2 nzxrfp2 0", "rzxrfp2 nzxrfp1 0"),                                          # two resistors on one net
 ])
 def test_garbled_companions_fail(old, new):
     text = bridge_pga.companions(sizes())
@@ -338,3 +339,8 @@ def test_kit_body_by_hand():
     # 2000 (6.87 - 0.0592) / (1.41 - 0.056) and, below 0.69 um, the crowding term
     assert check.kit_body(1.41, 6.87, 2000.0, 0.0) == pytest.approx(2000 * 6.8108 / 1.354, rel=1e-12)
     assert check.kit_body(0.35, 10, 2000.0, 0.0) == pytest.approx(2000 * 9.9408 / (0.294 - 0.0672 * 0.34), rel=1e-12)
+
+
+def test_value_that_divides_by_zero_fails():
+    with pytest.raises(ValueError):
+        check.evaluate("sw_polycd/(1.41-1.41)", {check.POLYCD: 0.0})

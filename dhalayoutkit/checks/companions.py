@@ -50,7 +50,10 @@ def evaluate(expression, names):
         tree = ast.parse(expression, mode="eval")
     except SyntaxError:
         raise ValueError(f"{expression!r} is not an expression") from None
-    result = value(tree.body)
+    try:
+        result = value(tree.body)
+    except ZeroDivisionError:
+        raise ValueError(f"{expression!r} divides by zero") from None
     if not math.isfinite(result):
         raise ValueError(f"{expression!r} is not finite")
     return result
@@ -96,6 +99,8 @@ def companions(text: str) -> tuple:
                 raise ValueError(f"line {number}: {hit[1]} is set twice")
             params[hit[1].lower()] = hit[2]
         elif hit := RESISTOR.match(line):
+            if hit[2].lower() in resistors:
+                raise ValueError(f"line {number}: a second companion resistor on {hit[2]}")
             resistors[hit[2].lower()] = hit[3].lower()
         elif not TRANSCONDUCTANCE.match(line):
             raise ValueError(f"line {number}: not a companion line: {line!r}")

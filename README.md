@@ -761,7 +761,8 @@ transient on the block at tt (a singular matrix at `xdut.rs8b1`, then
 ngspice's own transient ends off the point). The long transient's point at
 0 s must draw the checked supply current within 0.1 %. On the schematic at tt
 it read ratio 1.0248 (rms 151.3 against 147.6 uV), by dynamic gmin stepping,
-in the same run. The same deck run in ngspice outside signoff at seeds 2 to 7
+in `signoff sim ... trnoise --schematic` and in the CI run of 4104824 (the
+`signoff run` above came before the bench). The same deck run in ngspice outside signoff at seeds 2 to 7
 read 0.956 to 1.065; over the seven seeds the mean is 0.997 and the spread
 3.9 % (1 sigma), as the record's length predicts.
 
