@@ -88,9 +88,16 @@ repository yet. The sizing study's figures below come from the run of
        follower shares a current at X with Rs/2, and the load with Rf at O;
        the closed form gives 2.535) and 107.6 degrees at 2.84 MHz with no
        capacitor at tt. The probe's own tests hold it against hand-calculated
-       loops (``tests/test_probe.py``). Fault comp_cap_removed and the grid
-       are open
-     - probe and study done; the block's loop bench and the fault open, part 3
+       loops (``tests/test_probe.py``). On the block the loop bench
+       (``python -m dhalayoutkit.loop``, ``tests/test_loop_bench.py``) reads the
+       differential loop at 44.03 to 80.25 degrees over the grid in
+       ``signoff run signoff/bridge_pga.toml``, and fails any loop that never
+       crosses 1. The block's output MIM capacitors are needed: without them
+       (fault comp_cap_removed) the loop reads 20.45 degrees at worst and 87 of
+       150 runs under 45, in ``signoff sim`` over the grid. signoff can't judge
+       the fault while phase_margin misses at 7 runs without it, so it is
+       pending (``bridge_pga:faults:comp_cap_removed``)
+     - bench done; phase_margin and the fault pending, part 3
    * - R8
      - the startup bench cannot see a block that never starts
      - the study deck ``study/block/startup.sp`` (``tests/test_reference.py``)
@@ -99,9 +106,15 @@ repository yet. The sizing study's figures below come from the run of
        startup``), and a copy without the start-up device RSK reads 6.1 pA at
        100 us. Without RSK an earlier version of the block still started by
        leakage, at about 0.86 ms at tt and during the ramp at ff, 125 C, 1.6 V
-       (hand runs, not repeated on this version), so the fault startup_removed
-       may catch it at tt only. The startup bench and the
-       fault come with the next step
+       (hand runs, not repeated on this version). The startup bench
+       (``benches/startup.sp``, ``tests/test_startup_bench.py``) starts the
+       block from all nodes at 0 V and measures against the .op's output levels
+       and supply current. It reads 10.33 to 31.92 us over its 30 conditions in
+       ``signoff run signoff/bridge_pga.toml``, and 60 us, the end of its
+       record, at all 30 without RSK, where the fault startup_removed fails
+       startup_time. A 400 us run outside signoff shows this version starting
+       by leakage without RSK at 125 C from 67 us after the ramp (fs), so the
+       fault is caught there by 17 us only
      - study deck run; fault startup_removed and spec startup_time open
    * - R9
      - a wildcard pending row hides a row met once and missed later
@@ -134,16 +147,16 @@ repository yet. The sizing study's figures below come from the run of
      - met on the schematic; the extracted netlist with the layout
    * - R12
      - in-phase probes at Rf's terminals do not measure the CMFB loop
-     - the loop bench will carry the CMFB probe in series with the CMFB
-       amplifier's output, before it splits to the two halves, with every other
-       loop closed, and keep the antiphase probes at Rf for the differential
-       loop. Its figure is a project row of ``signoff/bridge_pga.toml`` named
-       ``phase_margin_cmfb``, held open by the locked row
-       ``bridge_pga:spec:phase_margin*``, with a test on a hand-calculated
-       two-pole loop. Nothing was simulated for this case: the case's own
-       figure, alpha/(1 + Gcm Rf) = 4/(1 + 0.5 mS x 75 kOhm) = 0.10 at DC, is a
-       hand calculation
-     - held; open, part 3 (the loop bench is not built)
+     - the loop bench carries the CMFB probe in series with the CMFB
+       amplifier's output, between it and the gates of MCp and MCn, with every
+       other loop closed, and keeps the antiphase probes at Rf for the
+       differential loop. Its figure is the project row ``cmfb_phase_margin``
+       of ``signoff/bridge_pga.toml``; ``tests/test_loop_bench.py`` holds it
+       against a hand-calculated two-pole loop on a stand-in. On the block it
+       reads 48.26 degrees at least where it crosses, and at 35 of 150 runs its
+       return ratio never reaches 1 (0.14 to 0.28), because the CMFB pair leaves
+       saturation at 125 C and at fs, so the row is pending
+     - bench done; cmfb_phase_margin pending, part 3
    * - R13
      - ngspice drops the res_xhigh_po body's temperature coefficients
      - ``study/report.md``, design table "Supply current": the study cell in
@@ -214,10 +227,16 @@ repository yet. The sizing study's figures below come from the run of
      - covered for today's views; the Verilog-A and datasheet stages are later steps
    * - R19
      - the local loop through M1, MG and M2 has no gated margin and is poorly damped
-     - nothing yet: the block has no MG, and the loop bench with its
-       local-loop probes at M2's gate comes with the loop and start-up step
-       (locked pending row ``bridge_pga:spec:local_phase_margin*``)
-     - open, part 3 (loop bench, then the level-shifted follower)
+     - the loop bench cuts probes between M1's drain and the gates of M2 and
+       M3 and drives them in antiphase and in phase (project row
+       ``local_phase_margin``, the lesser of the two). On this block, whose M1
+       drain is M2's gate, it reads 29.89 degrees at least in antiphase (sf,
+       27 C, 1.4 V, code 0) and 22.18 in phase (ff, -40 C, 1.4 V, code 4),
+       every measured run under 45, in ``signoff run
+       signoff/bridge_pga.toml``. A 10 mV step at sf, 27 C, 1.4 V, code 0
+       overshoots 38.8 % (``study/block/loop.md``). The study's loop model with
+       the pole at MG is not written yet
+     - bench done; local_phase_margin pending, part 3 (the level-shifted follower)
    * - R20
      - the window for M1's drain level is narrow and sits at other corners
      - nothing yet: M1's drain is still M2's gate. The gain bench shows why the

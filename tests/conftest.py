@@ -1,4 +1,6 @@
+import importlib.util
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -50,3 +52,18 @@ def bench_lines(stdout, names):
         line = re.compile(rf"^{name} = ({FIGURE_NUMBER})$")
         out[name] = float(printed(stdout, line, f"{name} =", 1)[0][1])
     return out
+
+
+# PLANTED FAULTS
+def patched_cell(folder, patch):
+    """cells/bridge_pga.py copied into folder with a fault's patch applied, loaded as a module."""
+    (folder / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "bridge_pga.py", folder / "cells" / "bridge_pga.py")
+    done = subprocess.run(["patch", "-p1", "--batch", "-d", str(folder), "-i", str(patch)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"the fault does not apply:\n{done.stdout}{done.stderr}")
+    spec = importlib.util.spec_from_file_location(f"bridge_pga_{Path(patch).stem}", folder / "cells" / "bridge_pga.py")
+    cell = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cell)
+    return cell

@@ -1,9 +1,6 @@
-import importlib.util
 import math
 import os
 import re
-import shutil
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from cells import bridge_pga
-from conftest import ROOT, bench_lines, printed, run_ngspice
+from conftest import ROOT, bench_lines, patched_cell, printed, run_ngspice
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
@@ -219,16 +216,7 @@ def test_gain_follows_the_law_at_every_code(tmp_path):
 
 def with_half_rf(folder: Path):
     """A copy of cells/bridge_pga.py with tests/faults/rf_half_units.patch applied."""
-    (folder / "cells").mkdir()
-    shutil.copy(ROOT / "cells" / "bridge_pga.py", folder / "cells" / "bridge_pga.py")
-    done = subprocess.run(["patch", "-p1", "--batch", "-d", str(folder), "-i", str(RF_HALF)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"the fault does not apply:\n{done.stdout}{done.stderr}")
-    spec = importlib.util.spec_from_file_location("bridge_pga_rf_half", folder / "cells" / "bridge_pga.py")
-    cell = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(cell)
-    return cell
+    return patched_cell(folder, RF_HALF)
 
 
 def test_half_rf_misses_the_law_from_code_1(tmp_path):
@@ -352,7 +340,7 @@ def test_static_method_takes_a_live_point_without_a_transient(tmp_path):
     assert LIVE_METHOD in stdout and ramps(stdout) == 0
 
 
-@pytest.mark.parametrize("bench", ["cmrr.sp", "noise.sp", "trnoise.sp"])
+@pytest.mark.parametrize("bench", ["cmrr.sp", "noise.sp", "trnoise.sp", "startup.sp"])
 def test_every_block_bench_holds_the_gain_bench_live_check(bench):
     def check(name):
         [line] = [line for line in (ROOT / "benches" / name).read_text().splitlines()

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from cells import bridge_pga
 from dhalayoutkit import tech
+from dhalayoutkit.raw import read_raw
 from dhalayoutkit.checks import companions as companion_check
 from study.block import reference as ref
 
@@ -47,53 +48,6 @@ def body_factor(w, l, v_body, v_sub_r1):
     def substrate(v):
         return s["sub1"] + s["sub2"] * math.tanh(s["sub3"] * (min(v + v, s["sub4"]) + s["sub5"]))
     return voltage * substrate(v_sub_r1) / substrate(0.0)
-
-
-# RAW FILES
-def read_raw(path):
-    """An ascii ngspice raw file of real vectors: name to list of values."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    head = {}
-    for line in lines:
-        if line in ("Variables:", "Values:"):
-            break
-        key, _, value = line.partition(":")
-        head[key.strip()] = value.strip()
-    if "Variables:" not in lines or "Values:" not in lines:
-        raise ValueError(f"{path}: no Variables or Values section")
-    if "complex" in head.get("Flags", ""):
-        raise ValueError(f"{path}: complex vectors, not real ones")
-    try:
-        count, points = int(head["No. Variables"]), int(head["No. Points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: no readable vector and point counts") from None
-    start = lines.index("Variables:") + 1
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split("\t")
-        if len(fields) < 3 or fields[1].strip() != str(len(names)):
-            raise ValueError(f"{path}: garbled variable line {line!r}")
-        names.append(fields[2])
-    tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise ValueError(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
-    values = {name: [] for name in names}
-    for point in range(points):
-        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
-        if row[0] != str(point):
-            raise ValueError(f"{path}: point {point} is numbered {row[0]}")
-        for name, text in zip(names, row[1:]):
-            try:
-                value = float(text)
-            except ValueError:
-                raise ValueError(f"{path}: {name} reads {text!r}") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{path}: {name} is {text}")
-            values[name].append(value)
-    return values
 
 
 def index_at(spectrum, frequency):
@@ -294,7 +248,7 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--report", type=Path, default=REPORT)
     args = parser.parse_args(argv)
-    folders = sorted(p for p in args.runs.glob("*") if p.is_dir()) if args.runs.is_dir() else []
+    folders = ref.run_folders(args.runs)
     if not folders:
         print(f"noise study: no run folders in {args.runs}", file=sys.stderr)
         return 2

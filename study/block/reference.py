@@ -28,6 +28,12 @@ SUPPLIES = (1.4, 1.6)
 
 
 # NGSPICE RUNS
+def run_folders(path):
+    """The run folders of one bench in a signoff run, in name order; none if it is missing."""
+    path = Path(path)
+    return sorted(p for p in path.glob("*") if p.is_dir()) if path.is_dir() else []
+
+
 def block_netlist(folder, without_rsk=False):
     """The block's netlist as `python -m cells.bridge_pga spice` writes it, in folder;
     without_rsk drops the start-up device's line from that copy."""

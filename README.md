@@ -367,6 +367,8 @@ the project; it must turn a passing item into a failing one.
 | fault | what the patch does | must fail | caught by, in `signoff run signoff/bridge_pga.toml` |
 |---|---|---|---|
 | rf_half_units | draws each half's Rf with two res_xhigh_po units in place of four | gain_error_mismatch on the schematic | -5.484 dB at code 4, sample 26; 120 of 150 runs outside (code 0 holds) |
+| startup_removed | leaves out the start-up device RSK | startup_time on the schematic | 60 us, the end of the record, at all 30 conditions |
+| comp_cap_removed | draws no MIM capacitor from either output to VSS | phase_margin on the schematic | pending: signoff can't judge it while the row misses without it (20.45 deg at worst with it, 44.03 without, under Loops) |
 
 With the tap_spacing patch, the input pair's n-well ring lies 0.245 um from
 the pair's own taps (0.495 um without it), as a `klayout.db` separation check
@@ -502,8 +504,8 @@ Where the block departs from the study's sizes:
 
 ### Operating point
 
-The gain, cmrr and noise benches find the operating point the same way, and
-read no figure from a point that is not live. Each `.ac` solves its point itself, so we
+The gain, cmrr, noise, trnoise, loop and startup benches find the operating
+point the same way, and read no figure from a point that is not live. Each `.ac` solves its point itself, so we
 set `option keepopinfo` and check the point that the `.ac` kept (its "AC
 Operating Point" plot), not a separate `op`: the figures come from the point
 that was checked, and a run solves it once in the common case.
@@ -582,9 +584,17 @@ each ngspice run, for these two runs only; it is a benchmark, not a test.
 | cmrr | 300 | 1.988 (596.5) | 0.931 (279.2) | 23 gmin stepping, none the transient |
 | fault rf_half_units | 150 | hung in 5 runs before | 0.523 (78.5) | 10 (9 gmin stepping, 1 one-step source stepping) |
 | noise (this change) | 30 | | 1.50 (45.0) | 3 gmin stepping |
-| trnoise (this change) | 1 | | 36.6 | gmin stepping, as 20 steps fail in its transient |
+| trnoise | 1 | | 36.6 | gmin stepping, as 20 steps fail in its transient |
+| loop | 150 | 6.23 (first form) | 4.03 (604.7) | 22 gmin stepping |
+| startup | 30 | | 3.34 | 4 gmin stepping; 2.9 to 8.6 a run |
 
-The noise and trnoise rows come from `signoff sim signoff/bridge_pga.toml noise
+The loop rows are the whole CPU time of `signoff sim signoff/bridge_pga.toml
+loop --schematic` over the grid under `taskset -c 0-3`, signoff's own work
+included, the first form's before its runs shared the solved point. The startup
+row is ngspice's own time in a serial `signoff sim` of its 30 conditions on one
+core. In `signoff run signoff/bridge_pga.toml` on this change under `taskset
+-c 0,1`, the spec stage took 986 s and the faults 397 s (comp_cap_removed's
+150 loop runs among them), 1388 s in all against 566 s before. The noise and trnoise rows come from `signoff sim signoff/bridge_pga.toml noise
 --schematic` under `taskset -c 0,1` and `signoff sim ... trnoise --schematic`
 under `taskset -c 0`, timed the same way. A noise run solved by 20 steps costs
 1.0 to 1.6 core-s, because `.noise` solves the point a second time, and one
@@ -790,6 +800,133 @@ Tests (`tests/test_noise_bench.py`, `tests/test_trnoise_bench.py`):
 - the study's reading of ngspice's raw files, its ranking in both orders, and
   a garbled or missing file.
 
+### Loops
+
+The loop bench measures the block's three loops by Tian's method, with every
+other loop closed. It is a command bench: `python -m dhalayoutkit.loop` reads the
+netlist signoff hands it, cuts five probes into a copy by instance name, and runs
+`benches/loop.sp` on it. A probe is a voltage source in series with the break
+and a current source into its near side, both at dc 0 and ac 0, so a probe left
+undriven keeps its loop closed.
+
+| probe | net cut | moved to the far side | loop |
+|---|---|---|---|
+| rfp, rfn | xp, xn | Rf's end on X (the terminal of XRFp* and XRFn* on that net) | differential, driven in antiphase (row phase_margin, pm_deg) |
+| cm | cmfb | the gates of MCp and MCn, so the CMFB amplifier's output and its capacitor stay on the near side | CMFB (project row cmfb_phase_margin) |
+| dp, dn | dp, dn | the gates of M2 and of every M3 | local, in antiphase and in phase (project row local_phase_margin, the lesser of the two) |
+
+A break whose instance, net or terminal is missing fails the bench. Each loop
+takes two `.ac` runs from 1 Hz to 10 GHz at 20 points a decade, a voltage drive
+and a current drive, and the module forms the return ratio from the probe's
+voltage and current in both (for a pair, from their half differences or half
+sums) with the probe tests' formula. The phase margin is read where |T| falls
+through 1. A loop whose |T| never crosses 1, crosses more than once, or is not a
+positive return ratio at 1 Hz gets no figure, and its row fails at that
+condition. A dead point, a run that did not solve the same point, or a file that
+can't be read fails the whole bench.
+
+The point is solved once by the gain bench's ways and live check. Every `.ac`
+solves its point again from scratch, about 170 Newton iterations by source
+stepping, so the bench gives each MOS device the solved point's voltages as its
+initial condition (`alter @m...[ic]`) and lets each run start plain Newton
+there. Each run then converges in a few iterations. The eight runs' points must
+agree within 1 uV and 1 nA and stay within 1 mV and 0.1 uA of the solved point,
+because the runs stop within ngspice's own tolerance of it (3.5 uV on the
+outputs at tt, 125 C, 1.4 V, where the CMFB is weak). A first form of the bench,
+which solved every run's point by source stepping, cost 6.2 core-s a run in
+`signoff sim` over the grid. This one costs 4.0 there, signoff's own work
+included, and gave the same 1265 figures within 0.025 deg and the same runs
+without a figure.
+
+Worst figures over the 150 conditions of the grid (five corners, -40, 27 and
+125 C, 1.4 and 1.6 V, codes 0 to 4), from `signoff run signoff/bridge_pga.toml`
+on this change under `taskset -c 0,1` (`study/block/loop.md`, written by
+`python -m study.block.loop` from that run's folders):
+
+| loop | least margin | where | under 45 deg | no figure |
+|---|---|---|---|---|
+| differential, at Rf | 44.03 deg | sf, 27 C, 1.4 V, code 0 | 7 (all at code 0) | 0 |
+| CMFB | 48.26 deg | sf, 27 C, 1.6 V, code 4 | 0 | 35 |
+| local, antiphase | 29.89 deg | sf, 27 C, 1.4 V, code 0 | 107 | 0 |
+| local, in phase | 22.18 deg | ff, -40 C, 1.4 V, code 4 | 145 | 5 |
+
+- The CMFB loop never reaches |T| = 1 at tt, 125 C, 1.4 V, at ff, 125 C and at
+  fs, 27 and 125 C (0.14 to 0.28 at its peak). At tt, 125 C, 1.4 V the pair
+  device on the cmfb side, CA2, has 46 mV across it against a VDSAT of 92 mV,
+  because the sinks MC need their gate at 0.49 V there and the tail sits only
+  46 mV higher. The CMFB's output range is the next fix, with the revised cell.
+- The local loop is the weakest. M1's drain carries the gates of M2 and its six
+  copies M3 (750 um2 of gate at L = 4 um), so its pole sits near the crossing. The revised cell of
+  architecture section 5.6 adds a series RC at M2's gate for this loop.
+- At fs, 27 C, 1.6 V the in-phase local loop reads T = -1059 at DC, a positive
+  feedback of that gain with the break open. The startup bench settles at that
+  condition, so the closed point is stable, and the loop broken at M2's gate
+  must itself have a pole in the right half plane. A phase margin can't describe
+  that, and the bench gives no figure there.
+- Without the output MIM capacitors (the fault comp_cap_removed) the
+  differential loop reads 20.45 deg at worst (ss, 125 C, 1.4 V, code 0) and 87
+  of 150 runs under 45 deg, in `signoff sim` over the grid on a copy of the
+  netlist without them. signoff runs the fault but can't judge it while
+  phase_margin misses without it, so it stands pending.
+
+Second opinions (architecture section 10):
+
+- The bench on a stand-in of three two-pole loops of known return ratio
+  (`tests/cases/loop_standin.sp`) meets the hand calculation of each loop within
+  2 % in crossover and 1 deg in margin, with the antiphase and in-phase local
+  loops made unequal in both orders.
+- At the least differential margin (sf, 27 C, 1.4 V, code 0), a 10 mV
+  differential input step overshoots by 38.8 % and rings at 3.23 MHz
+  (`study/block/loop_step.sp`). The decrement between its first two peaks gives
+  a damping of 0.299, which a loop of two poles has at 33.1 deg. A two-pole
+  loop at the differential probe's 44.0 deg would overshoot 24.4 %, and at the
+  local probe's 29.9 deg 41.8 %. The step rings at the weaker local loop's
+  margin, near both crossings (2.68 and 3.42 MHz).
+
+### Start-up
+
+The startup bench, `benches/startup.sp`, solves the point by the gain bench's
+ways and live check and keeps its output levels and supply current. It then
+puts a 10 us ramp from 0 V on VDD and runs a transient with `uic` from every
+node at 0 V, the inputs at VDD/2 and G2..G0 following the supply, and 2 pF on
+each output. t_on_us is the last time either output lies more than 10 mV from
+its level, or the supply current more than 50 % from its own, less the 10 us
+ramp (clamped at 0). A record that ends out of band prints its end less the
+ramp, 60 us, so a block that never starts fails the row (finding R8).
+
+- The ramp goes on VDD only after the point is solved, because the ramped-
+  transient way takes a source's transient value at time 0, and a ramp written
+  on the source's line would give that way a supply of 0 V.
+- The supply current's band stands guard against a reference that has not
+  started, which draws 0 to 6.5 uA at most conditions against 45 to 155 uA. A
+  started block was still up to 29 % off its current when its outputs settled,
+  so a 10 % band let the current's slow tail decide t_on at 21 of 30
+  conditions.
+- The step limit is 0.2 us. At tt, 27 C, 1.5 V it reads 15.879 us, against
+  15.850 with 0.05 us and 20.448 with 0.5 us (`signoff sim` runs).
+
+Over the row's 30 conditions, in `signoff run signoff/bridge_pga.toml`:
+
+| condition | t_on |
+|---|---|
+| worst, ss, -40 C, 1.4 V | 31.92 us |
+| tt, 27 C, 1.4 V | 16.71 us |
+| best, ff, 27 C, 1.6 V | 10.33 us |
+
+The deck writes the transient's outputs and supply current to its run folder.
+`python -m study.block.startup` reads a record again by its own code: it finds
+16.708 us at tt, 27 C, 1.4 V in that run, as the bench prints, and agreed with
+the bench to 5e-5 us at all 30 conditions of a `signoff sim` run. By hand, in a
+`signoff sim` run at tt, 27 C, 1.5 V, outp crosses -10 mV between 25.7922 us
+(-12.556 mV) and 25.9922 us (-6.698 mV), at 25.8795 us, which is 15.8795 us
+after the ramp, and the bench printed 15.8794 us.
+
+Without the start-up device RSK (the fault startup_removed) every condition
+reads 60 us within the record. At 125 C the block then starts by leakage later
+on, in a run of 400 us made outside signoff: 67 to 69 us after the ramp at fs,
+89 to 93 us at ff, 231 to 234 us at tt, 262 to 276 us at sf, and not by 390 us
+at ss. The fault is caught at fs, 125 C by about 17 us only.
+
 ### Figures
 
 The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
@@ -797,7 +934,10 @@ The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
 over every corner, -40, 27 and 125 C, 1.4 and 1.6 V, and over 30 mismatch
 samples at tt). `signoff sim` with 8 workers gave the same worst figure for
 every row, and the run of the repairs change under "Run cost" printed all 810
-figures of both benches the same to the printed digit.
+figures of both benches the same to the printed digit. The noise rows come from
+the CI run of 4104824, and the loop and start-up rows, marked, from the
+`signoff run` of this change under `taskset -c 0,1`, which gave the same worst
+figure for every other row.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -812,9 +952,13 @@ figures of both benches the same to the printed digit.
 | cmrr_mismatch, code 3 | at least 60 dB | 76.21 dB | sample 2 | met |
 | cmrr_mismatch, code 4 | at least 60 dB | 73.73 dB | sample 2 | met |
 | psrr (stretch) | at least 60 dB | 77.44 dB | sample 26 | met |
-| noise_100k | at most 20 nV/rtHz | 30.33 nV/rtHz | ss, 125 C, 1.4 V | missed, 28 of 30 runs (this change's run) |
-| noise_100 (stretch) | at most 200 nV/rtHz | 412.4 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 (this change's run) |
-| noise_cross_check | 0.8 to 1.25 | 1.0248 | tt | met (this change's run) |
+| noise_100k | at most 20 nV/rtHz | 30.33 nV/rtHz | ss, 125 C, 1.4 V | missed, 28 of 30 runs |
+| noise_100 (stretch) | at most 200 nV/rtHz | 412.4 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 |
+| noise_cross_check | 0.8 to 1.25 | 1.0248 | tt | met |
+| phase_margin | at least 45 deg | 44.03 deg | sf, 27 C, 1.4 V, code 0 | missed, 7 of 150 runs (this change's run) |
+| cmfb_phase_margin (project) | at least 45 deg | 48.26 deg where it crosses | sf, 27 C, 1.6 V, code 4 | missed, 35 of 150 runs without a crossing (this change's run) |
+| local_phase_margin (project) | at least 45 deg | 22.18 deg | ff, -40 C, 1.4 V, code 4 | missed, every run (this change's run) |
+| startup_time | at most 50 us | 31.92 us | ss, -40 C, 1.4 V | met (this change's run) |
 
 The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
 |VTH| falls, X sits near 0.58 V with the inputs at 0.7 V and M1's drain at M2's
@@ -852,8 +996,16 @@ moves between its drives),
 `tests/test_cmrr_sensitivity.py` (the sensitivity study's netlist copies,
 sigmas and sums against hand values),
 `tests/test_reference.py` (the reference against its hand value, the start-up
-deck with and without RSK), `tests/test_bracket.py`, and
-`tests/test_noise_bench.py` and `tests/test_trnoise_bench.py` (under Noise).
+deck with and without RSK), `tests/test_bracket.py`,
+`tests/test_noise_bench.py` and `tests/test_trnoise_bench.py` (under Noise),
+`tests/test_loop_bench.py` (the loop bench on its stand-in against the hand
+calculation, every break point on the block and a missing one, the drive table
+read back from ngspice, the runs' points just inside and past their limits, and
+the block at tt, 27 C, 1.5 V, code 0 with and without its output capacitors),
+`tests/test_loop_study.py` (the step's overshoot and damping against a textbook
+step of two poles), and `tests/test_startup_bench.py` (the startup bench on its
+stand-in against the hand calculation, both outputs in either order, each band
+just inside and past, and the block with and without RSK).
 
 Study decks of the block live under `study/block/` (a folder the sizing digest
 does not read): `op.sp` and `reference.py` hold the reference against its hand
@@ -861,5 +1013,8 @@ value, `startup.sp` starts the block from all nodes at 0 V with and without the
 start-up device, `bracket.py` runs the block with every res_xhigh_po body
 scaled by its model's temperature coefficients (finding R13), writing
 `study/block/bracket.md`, `cmrr_sensitivity.py` writes
-`study/block/cmrr_sensitivity.md`, and `noise.py` writes `study/block/noise.md`
-from the noise bench's run folders of a signoff run.
+`study/block/cmrr_sensitivity.md`, `noise.py` writes `study/block/noise.md`
+from the noise bench's run folders of a signoff run, `loop.py` writes
+`study/block/loop.md` from the loop bench's run folders and runs
+`loop_step.sp` at the least differential margin, and `startup.py` reads a
+startup run's record again.

@@ -19,3 +19,5 @@
 | ring_pitch_landed.json | a landed ring's contact moved along its loop: the cell nfet_01v8_lvt_w10_l0p35_f40_common_centroid_ptap_abut (pitch 500 nm), its licon at 270,2270 to 440,2440 nm (flattened, on the ring's left side), moved 0, +-5 and +-10 nm in y; `tests/test_ring_check.py` draws the cell and writes the moved GDS itself | worked by hand: the contact's neighbours sit 500 nm above and below it, so a move of 5 nm leaves a widest gap of 505 nm, the pitch plus the 5 nm grid step, margin 0 (passes), and 10 nm one of 510 nm, margin -5 (fails) |
 | noise_standin.sp | a `bridge_pga` of ideal elements for the noise bench: rnp (10 kOhm) from INP and rnn (30 kOhm) from INN into the control of a differential gain `gain` (16), then one pole at `fpole` (20 kHz) of noiseless controlled sources and a capacitor, outputs about vdd/2; the live check's inner nets as in gain_standin.sp with nb at nb_share (0.3) of VDD; two pfet_01v8_lvt diodes XM1p and XM1n (2/0.5 um at 5 uA each) apart from the signal, for the bench's gm check; 16.5 kOhm from VDD to VSS; every coefficient a global `.param` | worked by hand: no current flows in rnp or rnn, so the input-referred density is sqrt(4kT (rnp + rnn)) = 25.75 nV/rtHz at 27 C at every frequency and gain; a single-ended referral would read twice that, and a gain taken at 1 kHz five times it at 100 kHz |
 | trnoise_standin.sp | a `bridge_pga` of ideal elements for the trnoise bench: a differential gain of 16 (`standin_gain`) into one pole of 100 kOhm and 0.795775 pF (2.0000 MHz), outputs about vdd/2, the live check's inner nets, the two M1 diodes of noise_standin.sp, 16.5 kOhm from VDD to VSS | worked by hand in the trnoise tests: each arm's 4kTR through the gain and the pole, shaped by sinc^2 of the 125 ns sample, over the bench's band (bins 2 to 224 of 15.625 kHz) by Simpson's rule, checked against the closed form 8kTR G^2 fp (atan(f2/fp) - atan(f1/fp)) without the shaping; the pole's 100 kOhm adds its own noise, which the figure must leave out |
+| startup_standin.sp | a `bridge_pga` of ideal elements for the startup bench: OUTP and OUTN at outp_share (0.55) and outn_share (0.45) of VDD, each through an RC of tau_p (2 us) and tau_n (1 us), with offp and offn added in the transient only; 16.5 kOhm from VDD to VSS, plus ioff drawn in the transient only and gi (0) times VDD's lag behind a copy of it through an RC of tau_i (5 us); the live check's inner nets as in gain_standin.sp; with nb_latch = 1 the outputs follow VDD only while the latch nb is live, `kick` (2 pF) from VDD starts it during a ramp and `hold` (a current at the .op only) holds it live there; every coefficient a global `.param` | worked by hand in the startup tests: an RC of tau on a ramp of slope s trails it by s tau (1 - exp(-10 us/tau)) at the ramp's end, 0.16389 V for outp at 1.5 V, so outp enters 10 mV of its level 2 ln(16.389) = 5.593 us after the ramp; an offset of +9.9 mV moves the far edge to 19.9 mV (4.217 us) and -9.9 mV the near edge to 0.1 mV; the .op current is 90.909 uA, so ioff of 49 % of it stays in the bench's 50 % band and 51 % never does; gi = 1 mS with tau_i = 5 us draws 648.5 uA at the ramp's end, within half the .op current 13.290 us later |
+| loop_standin.sp | a `bridge_pga` of ideal elements for the loop bench: three two-pole loops of loop_two_pole.sp's kind, each with its Rin and C2 (and the transconductance that senses them) inside the instances that the bench cuts away: XRFp4 and XRFn4 on xp and xn, XM2p with XM3p1 and XM2n with XM3n1 at their gates on dp and dn (half of Rin and C2 each), XMCp and XMCn at their gates on cmfb (half of each part); in the Rf and local loops each half's stage drives its own half by ga (1.5 mS) and the other by gb (0.5 mS); the CMFB loop has cmfb_gm (50 uS) and cmfb_c2 (40 pF); the live check's nets at fixed shares of VDD; every coefficient a global `.param` | worked by hand in the loop tests with the probe tests' formula: the antiphase loops have ga - gb = 1 mS, T0 = 80, crossover 93.0 kHz and 47.91 deg; the in-phase local loop has ga + gb = 2 mS, T0 = 160, crossover 144.4 kHz and 35.19 deg; the CMFB loop is loop_alpha4.sp's, T0 = 4 and 103.77 deg; with local_gb = -0.5 mS the antiphase and in-phase local loops swap |
