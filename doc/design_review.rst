@@ -94,9 +94,11 @@ repository yet. The sizing study's figures below come from the run of
        ``signoff run signoff/bridge_pga.toml``, and fails any loop that never
        crosses 1. The block's output MIM capacitors are needed: without them
        (fault comp_cap_removed) the loop reads 20.45 degrees at worst and 87 of
-       150 runs under 45, in ``signoff sim`` over the grid. signoff can't judge
-       the fault while phase_margin misses at 7 runs without it, so it is
-       pending (``bridge_pga:faults:comp_cap_removed``)
+       150 runs under 45, in ``signoff sim`` over the grid, and
+       ``tests/test_loop_bench.py`` holds the patch on the block at tt, 27 C,
+       1.5 V, code 0. signoff refuses it as a ``[[fault]]`` while phase_margin
+       misses at 7 runs without it, so the entry waits for the revision
+       (pending row ``brief:fault:comp_cap_removed``)
      - bench done; phase_margin and the fault pending, part 3
    * - R8
      - the startup bench cannot see a block that never starts

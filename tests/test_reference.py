@@ -201,8 +201,9 @@ def test_reference_starts_to_its_op_current(tmp_path):
 
 
 def test_reference_without_rsk_stays_off(tmp_path):
-    # The zero state is held only for a while: without RSK the core starts on leakage
-    # at about 0.86 ms at tt, 27 C and within the ramp at ff, 125 C, 1.6 V (runs by hand).
+    # The zero state is held only for a while: without RSK an earlier version of the
+    # block started on leakage at about 0.86 ms at tt, 27 C and within the ramp at ff,
+    # 125 C, 1.6 V (runs by hand); this one starts 89 us after the ramp there.
     found = ref.startup(tmp_path, without_rsk=True)
     assert found["t_end"] == pytest.approx(100e-6, rel=1e-6)
     assert found["iref_end"] < HELD_OFF * found["iref_op"], (

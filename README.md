@@ -368,7 +368,7 @@ the project; it must turn a passing item into a failing one.
 |---|---|---|---|
 | rf_half_units | draws each half's Rf with two res_xhigh_po units in place of four | gain_error_mismatch on the schematic | -5.484 dB at code 4, sample 26; 120 of 150 runs outside (code 0 holds) |
 | startup_removed | leaves out the start-up device RSK | startup_time on the schematic | 60 us, the end of the record, at all 30 conditions |
-| comp_cap_removed | draws no MIM capacitor from either output to VSS | phase_margin on the schematic | pending: signoff can't judge it while the row misses without it (20.45 deg at worst with it, 44.03 without, under Loops) |
+| comp_cap_removed | draws no MIM capacitor from either output to VSS | phase_margin on the schematic | not a `[[fault]]` yet: signoff can't judge it while the row misses without it (under Loops) |
 
 With the tap_spacing patch, the input pair's n-well ring lies 0.245 um from
 the pair's own taps (0.495 um without it), as a `klayout.db` separation check
@@ -593,8 +593,9 @@ loop --schematic` over the grid under `taskset -c 0-3`, signoff's own work
 included, the first form's before its runs shared the solved point. The startup
 row is ngspice's own time in a serial `signoff sim` of its 30 conditions on one
 core. In `signoff run signoff/bridge_pga.toml` on this change under `taskset
--c 0,1`, the spec stage took 986 s and the faults 397 s (comp_cap_removed's
-150 loop runs among them), 1388 s in all against 566 s before. The noise and trnoise rows come from `signoff sim signoff/bridge_pga.toml noise
+-c 0,1`, the spec stage took 986 s and the faults 397 s, 1388 s in all against
+566 s before. comp_cap_removed's 150 loop runs were among the faults then; it
+is no `[[fault]]` now (under Loops). The noise and trnoise rows come from `signoff sim signoff/bridge_pga.toml noise
 --schematic` under `taskset -c 0,1` and `signoff sim ... trnoise --schematic`
 under `taskset -c 0`, timed the same way. A noise run solved by 20 steps costs
 1.0 to 1.6 core-s, because `.noise` solves the point a second time, and one
@@ -836,7 +837,8 @@ outputs at tt, 125 C, 1.4 V, where the CMFB is weak). A first form of the bench,
 which solved every run's point by source stepping, cost 6.2 core-s a run in
 `signoff sim` over the grid. This one costs 4.0 there, signoff's own work
 included, and gave the same 1265 figures within 0.025 deg and the same runs
-without a figure.
+without a figure. At the least differential margin, 20 points a decade read
+within 0.05 deg of 80 (44.034 against 43.984 deg, the run's deck rerun by hand).
 
 Worst figures over the 150 conditions of the grid (five corners, -40, 27 and
 125 C, 1.4 and 1.6 V, codes 0 to 4), from `signoff run signoff/bridge_pga.toml`
@@ -866,8 +868,12 @@ on this change under `taskset -c 0,1` (`study/block/loop.md`, written by
 - Without the output MIM capacitors (the fault comp_cap_removed) the
   differential loop reads 20.45 deg at worst (ss, 125 C, 1.4 V, code 0) and 87
   of 150 runs under 45 deg, in `signoff sim` over the grid on a copy of the
-  netlist without them. signoff runs the fault but can't judge it while
-  phase_margin misses without it, so it stands pending.
+  netlist without them, and `tests/test_loop_bench.py` holds the patch at tt,
+  27 C, 1.5 V, code 0 (at least 45 deg with them, under 30 without). As a
+  `[[fault]]` signoff ran its 150 loop runs and then refused it, because
+  phase_margin misses without it too, so it can catch nothing. The entry lands
+  with the revision that meets the row (pending row
+  `brief:fault:comp_cap_removed`).
 
 Second opinions (architecture section 10):
 
