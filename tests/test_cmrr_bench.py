@@ -4,6 +4,8 @@ import re
 import pytest
 
 from conftest import ROOT, bench_lines, run_ngspice
+from study.block import cmrr_sensitivity
+from study.block import reference
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 VDD = 1.5
@@ -190,3 +192,15 @@ def test_fallback_runs_once_for_all_three_drives(tmp_path):
                          tail=".param gain_code=4\n.param nb_latch=1\n", notes=True)
     assert FALLBACK in stdout and NO_FIGURE not in stdout
     assert stdout.count("Ramptime enabled") == 1
+
+
+# THE BLOCK IN MISMATCH AT FS
+# The row cmrr_mismatch at fs, 27 C, 1.5 V, code 0, in the sample signoff draws
+# with seed 18, where the CMFB amplifier of the first schematic ran out of
+# headroom: 55.97 dB in signoff's run and in this one.
+@pytest.mark.xfail(strict=True, reason="listed miss: cmrr_mismatch at fs, code 0, sample 18 reads 55.97 dB "
+                                       "because the CMFB pair devices leave saturation there")
+def test_block_holds_60_db_at_fs_in_sample_18(tmp_path):
+    netlist = reference.block_netlist(tmp_path).read_text()
+    got = cmrr_sensitivity.cmrr(tmp_path / "run", netlist, 0, seed=18, corner="fs")
+    assert got >= 60.0

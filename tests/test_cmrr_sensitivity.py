@@ -311,6 +311,20 @@ def test_cmrr_read_and_deck_written(tmp_path, monkeypatch):
     assert (tmp_path / "bridge_pga.spice").read_text() == "* netlist\n"
 
 
+def test_header_at_each_transistor_corner():
+    tt, fs = cs.header(), cs.header(seed=18, corner="fs")
+    assert "parameters_fet_tt.spice" in tt and "corners/tt.spice" in tt and "corners/tt/specialized" in tt
+    assert "parameters_fet_fs.spice" in fs and "corners/fs.spice" in fs and "corners/fs/specialized" in fs
+    assert "_tt" not in fs and "/tt" not in fs
+    assert fs.replace("fs", "tt").replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=18", "seed=1") == tt
+
+
+@pytest.mark.parametrize("corner", ["typical", "FS", ""])
+def test_header_at_an_unknown_corner_fails(corner):
+    with pytest.raises(ValueError):
+        cs.header(corner=corner)
+
+
 @pytest.mark.parametrize("stdout, returncode, error", [
     ("psrr_db = 60.25\n", 0, ValueError),
     ("differential gain 1e-05 below 1e-3: no figure\n", 0, ValueError),

@@ -20,6 +20,7 @@ SAMPLES = 30
 OFFSET_V = 1e-3                  # gate offset of a MOS group
 STRETCH = 0.01                   # relative change of a resistor group's effective length
 CEILING_DB = 200.0               # the bench's stated ceiling
+MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")   # the specification's, each with its kit files
 
 # MISMATCH OF THE KIT
 # sigma of VTH is sw_mm_vth0_<device> / sqrt(W L) with W the whole width (um); the
@@ -145,13 +146,16 @@ def perturbed(text, patterns, coefficients, offset_length):
 
 
 # NGSPICE RUNS
-def header(seed=None):
-    """signoff's model includes at tt, 27 C, 1.5 V, with the mismatch switch on for a seed."""
+def header(seed=None, corner="tt"):
+    """signoff's model includes at a corner's transistors (nominal resistors and
+    capacitors), 27 C, 1.5 V, with the mismatch switch on for a seed."""
+    if corner not in MOS_CORNERS:
+        raise ValueError(f"no transistor corner {corner!r}")
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     files = [f"continuous/{name}.spice" for name in (
-        "parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+        f"parameters_fet_{corner}", "parameters_res_nom", "parameters_cap_nom", "models_global",
         "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
-    files += ["corners/tt.spice", "corners/tt/specialized_cells.spice",
+    files += [f"corners/{corner}.spice", f"corners/{corner}/specialized_cells.spice",
               "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
     for name in files:
         if not (root / name).is_file():
@@ -164,7 +168,7 @@ def header(seed=None):
     return "\n".join(lines) + "\n"
 
 
-def cmrr(folder, netlist, code, seed=None):
+def cmrr(folder, netlist, code, seed=None, corner="tt"):
     """cmrr_db of benches/cmrr.sp on netlist at one code; a run with no figure fails."""
     folder.mkdir(parents=True, exist_ok=True)
     title, rest = BENCH.read_text().split("\n", 1)
@@ -173,7 +177,7 @@ def cmrr(folder, netlist, code, seed=None):
         raise ValueError(f"{BENCH} has {ends} .end lines, not one")
     (folder / f"{bridge_pga.NAME}.spice").write_text(netlist)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "cmrr.sp").write_text(f"{title}\n{header(seed)}.include {bridge_pga.NAME}.spice\n{rest}")
+    (folder / "cmrr.sp").write_text(f"{title}\n{header(seed, corner)}.include {bridge_pga.NAME}.spice\n{rest}")
     done = subprocess.run(["ngspice", "-b", "cmrr.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "cmrr.log").write_text(log)

@@ -952,7 +952,7 @@ figure for every other row.
 | bandwidth_24db | at least 1 MHz | 1.32 MHz | ss, -40 C, 1.4 V | met |
 | supply_current | at most 300 uA | 154.8 uA | ff, 125 C, 1.6 V, code 4 | met |
 | cmrr | at least 60 dB | 117.7 dB | fs, 125 C, 1.4 V, code 0 | met |
-| cmrr_mismatch, code 0 | at least 60 dB | 64.26 dB | sample 11 | met |
+| cmrr_mismatch, code 0 | at least 60 dB | 55.97 dB | fs, 27 C, 1.5 V, sample 18 | missed, 7 of 30 samples at fs (`signoff sim`; 64.26 dB at tt, sample 11) |
 | cmrr_mismatch, code 1 | at least 60 dB | 70.20 dB | sample 11 | met |
 | cmrr_mismatch, code 2 | at least 60 dB | 75.37 dB | sample 11 | met |
 | cmrr_mismatch, code 3 | at least 60 dB | 76.21 dB | sample 2 | met |
