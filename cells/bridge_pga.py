@@ -44,13 +44,14 @@ START_PULL = Description(PFET, 0.42, 20)     # always on, a weak pull-up
 START_SENSE = Description(NFET, 5, 0.5, 4)
 START_KICK = Description(NFET, 0.42, 1)      # the start-up device
 VCAS_R = Description(RES, 0.69, 45)          # the cascode gate, about 0.15 V at the reference current
-CM_FOLLOWER = Description(NFET, 4, 1)
-CM_PAIR = Description(PFET, 8, 1, 2)
-CM_TAIL = Description(PFET, 8, 2)
-CM_MIRROR = Description(NFET, 2, 2)
-LOAD_EXCESS = 1.25               # the loads' fixed current over M3's; the CMFB sinks the rest
-SINK_LIMIT = 1.6                 # the CMFB sink's most current over its nominal
-MCL_AREA = 2                     # MCL's W and L over the mirror's
+CM_PAIR = Description(NFET, 2, 1, 2)         # on X and O themselves
+CM_MIRROR = Description(PFET, 16, 2, 2)
+CM_SHIFT = Description(NATIVE, 0.42, 0.9)    # native follower from the amplifier to MC's gates
+CM_SHIFT_UNITS = 8               # its sink, in reference units
+CM_SOURCE = Description(PFET, 8, 8, 4)       # MC, strongly inverted for matching
+LOAD_SHARE = 0.75                # the loads' fixed current over M3's; the CMFB sources the rest
+SOURCE_LIMIT = 2.5               # the CMFB source's most current over its nominal
+MCL_AREA = 3                     # MCL's W and L over the mirror's
 CM_CAP = Description(MIM, 30, 30)
 OUT_CAP = Description(MIM, 30, 30)
 OUT_CAPS = 2                     # MIM units from each output to VSS
@@ -255,7 +256,7 @@ def reference(n: Lines, s: Sizes, dev: dict):
     n.mos("BN2", scaled(REF_N, ratio), "pbx", "nb", "VSS", "VSS")
     n.mos("BP2", replica, "pbx", "pbx", "VDD", "VDD")
     load = Description(PFET, dev["ml"].w, dev["ml"].l, 1)
-    ratio = LOAD_EXCESS * s["alpha"] * s["i2"] / dev["ml"].fingers / i["iref"]
+    ratio = LOAD_SHARE * s["alpha"] * s["i2"] / dev["ml"].fingers / i["iref"]
     n.mos("BN4", scaled(REF_N, ratio), "pbl", "nb", "VSS", "VSS")
     n.mos("BP4", load, "pbl", "pbl", "VDD", "VDD")
     n.mos("BP3", REF_P, "vcas", "pb", "VDD", "VDD")
@@ -265,32 +266,32 @@ def reference(n: Lines, s: Sizes, dev: dict):
 
 
 def cmfb(n: Lines, s: Sizes, dev: dict):
-    n.comment("CMFB: followers on X and O, a PMOS differential difference pair, sinks at c")
-    for net, follower in (("xp", "xsp"), ("xn", "xsn"), ("OUTP", "osp"), ("OUTN", "osn")):
-        n.mos(f"F{follower.upper()}", CM_FOLLOWER, "VDD", net, follower, "VSS")
-        n.mos(f"S{follower.upper()}", REF_N, follower, "nb", "VSS", "VSS")
-    # the tails mirror a wide diode, not the reference's strongly inverted REF_P,
-    # to keep their VDSsat low enough for the pairs at sf, -40 C, 1.4 V
-    n.mos("BN5", REF_N, "pbt", "nb", "VSS", "VSS")
-    n.mos("BP5", CM_TAIL, "pbt", "pbt", "VDD", "VDD")
-    n.mos("CTA", CM_TAIL, "cta", "pbt", "VDD", "VDD")
-    n.mos("CTB", CM_TAIL, "ctb", "pbt", "VDD", "VDD")
-    n.mos("CA1", CM_PAIR, "cl", "osp", "cta", "cta")
-    n.mos("CA2", CM_PAIR, "cmfb", "xsp", "cta", "cta")
-    n.mos("CB1", CM_PAIR, "cl", "osn", "ctb", "ctb")
-    n.mos("CB2", CM_PAIR, "cmfb", "xsn", "ctb", "ctb")
-    n.mos("CN1", CM_MIRROR, "cl", "cl", "VSS", "VSS")
-    n.mos("CN2", CM_MIRROR, "cmfb", "cl", "VSS", "VSS")
-    n.cap("CC", CM_CAP, "cmfb", "VSS")
-    # MC's current is capped by MCL: with X and O low the followers are off, and an
-    # uncapped MC holds O down against the loads, a second operating point
-    cap = scaled(REF_N, SINK_LIMIT * (LOAD_EXCESS - 1) * s["alpha"] * s["i2"] / currents(s)["iref"])
+    n.comment("CMFB: an nfet differential difference pair on X and O, a pfet mirror, pfet sources at c")
+    # The pairs sense X and O directly: X runs from 0.58 V (fs, 125 C, 1.4 V) to
+    # 1.19 V (sf, -40 C, 1.4 V), and an nfet pair's tail follows it down by one VGS.
+    n.mos("CTA", REF_N, "cta", "nb", "VSS", "VSS")
+    n.mos("CTB", REF_N, "ctb", "nb", "VSS", "VSS")
+    n.mos("CA1", CM_PAIR, "cl", "OUTP", "cta", "VSS")
+    n.mos("CA2", CM_PAIR, "cmo", "xp", "cta", "VSS")
+    n.mos("CB1", CM_PAIR, "cl", "OUTN", "ctb", "VSS")
+    n.mos("CB2", CM_PAIR, "cmo", "xn", "ctb", "VSS")
+    n.mos("CN1", CM_MIRROR, "cl", "cl", "VDD", "VDD")
+    n.mos("CN2", CM_MIRROR, "cmo", "cl", "VDD", "VDD")
+    n.cap("CC", CM_CAP, "cmo", "VDD")
+    # the follower lifts the amplifier's output above the pairs' tails by its VGS,
+    # which keeps CA2 and CB2 in saturation at sf, -40 C, 1.4 V
+    n.mos("CF", CM_SHIFT, "VDD", "cmo", "cmfb", "VSS")
+    n.mos("CS", scaled(REF_N, CM_SHIFT_UNITS), "cmfb", "nb", "VSS", "VSS")
+    # MC's current is capped by MCL, in triode below its cap: with M3 starved at
+    # start-up an uncapped MC would hold c up against it, a second operating point
+    nominal = (1 - LOAD_SHARE) * s["alpha"] * s["i2"]
+    cap = scaled(REF_P, SOURCE_LIMIT * nominal / currents(s)["iref"])
     # MCL's VTH moves the CMFB's correction unequally between the halves, so it is
-    # drawn at twice that W and L: the same cap with a quarter of the variance
+    # drawn at three times that W and L: the same cap with a ninth of the variance
     cap = Description(cap.device, snap(MCL_AREA * cap.w), MCL_AREA * cap.l, cap.fingers)
     for h, _, _ in HALVES:
-        n.mos(f"MC{h}", dev["m2"], f"c{h}", "cmfb", f"mc{h}", "VSS")
-        n.mos(f"MCL{h}", cap, f"mc{h}", "nb", "VSS", "VSS")
+        n.mos(f"MC{h}", CM_SOURCE, f"c{h}", "cmfb", f"mc{h}", "VDD")
+        n.mos(f"MCL{h}", cap, f"mc{h}", "pb", "VDD", "VDD")
 
 
 def reference_resistor(s: Sizes) -> list:

@@ -20,7 +20,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 OP_VOLTS = 1e-6                  # every run's point equals the first run's within this (V)
 OP_AMPS = 1e-9                   # and its supply current within this (A)
 # The runs start Newton at the solved point's device voltages and stop within
-# ngspice's own tolerances of it, a few uV on the outputs where the CMFB is weak.
+# ngspice's own tolerances of it, a few uV on the outputs (3.5 uV at tt, 125 C, 1.4 V, first CMFB).
 STATE_VOLTS = 1e-3
 STATE_AMPS = 1e-7
 

@@ -32,11 +32,12 @@ repository yet. The sizing study's figures below come from the run of
      - the block's CMFB takes its reference from X's common mode, so no input
        common-mode current is driven into Rf. The cmrr bench
        (``benches/cmrr.sp``) in ``signoff sim signoff/bridge_pga.toml cmrr
-       --schematic`` and in ``.ci/run`` reads cmrr_mismatch at code 0 over 30 seeds at 64.26 dB at
-       worst (52.04 dB on the first sizes). In
+       --schematic`` and in ``.ci/run`` reads cmrr_mismatch at 62.37 dB at worst
+       over the five corners and 30 seeds (ss, code 0; 52.04 dB at tt on the
+       first sizes). In
        ``study/block/cmrr_sensitivity.md`` (``python -m
        study.block.cmrr_sensitivity``) a 1 % change of one half's Rf units gives
-       84.7 dB at one sigma at code 0, 9 % of the predicted variance
+       88.1 dB at one sigma at code 0, 5 % of the predicted variance
      - met on the schematic; the extracted netlist with the layout
    * - R3
      - top-rail headroom at 1.4 V, where sf and not ss is the worst corner
@@ -45,7 +46,7 @@ repository yet. The sizing study's figures below come from the run of
    * - R4
      - the output load near triode eats the gain
      - the block's schematic (issue 16): the load ML carries a fixed current
-       from a replica and the CMFB sinks the rest at the cascode node, so O
+       from a replica and the CMFB's pfet sources feed the rest into the cascode node, so O
        sits at X's level. ``signoff run signoff/bridge_pga.toml`` runs the gain
        bench at every code, corner, temperature and supply: the worst error is
        -3.80 dB (fs, 125 C, 1.4 V, code 4), and 7 of 150 runs miss -1 dB, all
@@ -66,7 +67,7 @@ repository yet. The sizing study's figures below come from the run of
        17 % and the load at 15 %. The search now lengthens the X source and
        the load four times and M2 and M1's sink twice (``study/report.md``,
        "Lengths for mismatch"), and the cmrr bench reads cmrr_mismatch at
-       64.26, 70.20, 75.37, 76.21 and 73.73 dB at worst at codes 0 to 4 over
+       63.59, 70.23, 75.55, 74.91 and 72.97 dB at worst at codes 0 to 4 over
        30 seeds at tt
      - met on the schematic; the extracted netlist with the layout
    * - R6
@@ -90,10 +91,10 @@ repository yet. The sizing study's figures below come from the run of
        capacitor at tt. The probe's own tests hold it against hand-calculated
        loops (``tests/test_probe.py``). On the block the loop bench
        (``python -m dhalayoutkit.loop``, ``tests/test_loop_bench.py``) reads the
-       differential loop at 44.03 to 80.25 degrees over the grid in
+       differential loop at 43.50 to 80.16 degrees over the grid in
        ``signoff run signoff/bridge_pga.toml``, and fails any loop that never
        crosses 1. The block's output MIM capacitors are needed: without them
-       (fault comp_cap_removed) the loop reads 20.45 degrees at worst and 87 of
+       (fault comp_cap_removed) the loop reads 20.05 degrees at worst and 87 of
        150 runs under 45, in ``signoff sim`` over the grid, and
        ``tests/test_loop_bench.py`` holds the patch on the block at tt, 27 C,
        1.5 V, code 0. signoff refuses it as a ``[[fault]]`` while phase_margin
@@ -144,8 +145,8 @@ repository yet. The sizing study's figures below come from the run of
        Rs fixed at 8 kOhm and Rf switched, 1, 3, 7, 15 mV and 66.0, 62.5, 61.2,
        60.6 dB
        The block switches Rs with Rf fixed; its cmrr_mismatch row runs every
-       code. The cmrr bench reads the worst seed at 64.26 dB at code 0 and at
-       least 70.20 dB at codes 1 to 4, so the low steps hold
+       code. The cmrr bench reads the worst seed at 62.37 dB at code 0 and at
+       least 65.91 dB at codes 1 to 4 over the five corners, so the low steps hold
      - met on the schematic; the extracted netlist with the layout
    * - R12
      - in-phase probes at Rf's terminals do not measure the CMFB loop
@@ -154,24 +155,23 @@ repository yet. The sizing study's figures below come from the run of
        other loop closed, and keeps the antiphase probes at Rf for the
        differential loop. Its figure is the project row ``cmfb_phase_margin``
        of ``signoff/bridge_pga.toml``; ``tests/test_loop_bench.py`` holds it
-       against a hand-calculated two-pole loop on a stand-in. On the block it
-       reads 48.26 degrees at least where it crosses, and at 35 of 150 runs its
-       return ratio never reaches 1 (0.14 to 0.28), because the CMFB pair leaves
-       saturation at 125 C and at fs, so the row is pending
-     - bench done; cmfb_phase_margin pending, part 3
+       against a hand-calculated two-pole loop on a stand-in. The first CMFB's
+       pfet pair left saturation at fs and 125 C, and cmrr_mismatch missed at fs
+       (55.97 dB). With nfet pairs on X and O and pfet sources MC the loop reads
+       93.19 degrees at least, crossing in all 150 runs
+     - met on the schematic; the extracted netlist with the layout
    * - R13
      - ngspice drops the res_xhigh_po body's temperature coefficients
      - ``study/report.md``, design table "Supply current": the study cell in
        the bracket (81.1 uA flat, 129.3 uA by 1/R^2 at ff, 125 C, 1.6 V). The
        block's own reference in the bracket: ``study/block/bracket.md``
        (``python -m study.block.bracket``) scales every body by its model's tc1
-       and tc2 at the nominal sheet resistance: 174.9 uA at ff, 125 C, 1.6 V,
-       code 4 (123.1 uA flat) and 184.7 uA at most, under 300 uA; X keeps
-       0.220 V of room at sf, -40 C, 1.4 V. M1's sink falls out of saturation
-       at 125 C (-50 mV at ff, 125 C, 1.6 V) and the CMFB sink MC at -40 C
-       (-268 mV at sf, -40 C, 1.4 V). The resistor's low and high sheets
-       were not bracketed
-     - supply held in the bracket; the margins of MD and MC open
+       and tc2 at the nominal sheet resistance: 179.1 uA at ff, 125 C, 1.6 V,
+       code 4 (125.3 uA flat) and 193.1 uA at most, under 300 uA; X keeps
+       0.212 V of room at sf, -40 C, 1.4 V. M1's sink falls out of saturation
+       at 125 C (-38 mV at ff, 125 C, 1.6 V); every CMFB device keeps at least
+       13 mV. The resistor's low and high sheets were not bracketed
+     - supply held in the bracket; the margin of MD open
    * - R14
      - ngspice gives the res_xhigh_po body no thermal noise
      - ``tests/test_sizing_study.py`` holds one 1.41 x 5.7 um unit with its
@@ -194,7 +194,7 @@ repository yet. The sizing study's figures below come from the run of
      - code 0 takes away the CMFB's sense or its range
      - the block opens Rs at code 0 (every switch off, ``bridge_pga_decoder``'s
        truth table held by ``tests/test_bridge_pga_netlist.py``) and senses X and
-       O by the gates of four followers, which no code opens. The gain bench at
+       O by the gates of the CMFB's two nfet pairs, which no code opens. The gain bench at
        code 0 over the grid reads -2.50 dB at fs, 125 C, 1.4 V (M1 out of
        saturation there) and -0.81 to -0.21 dB everywhere else, so the sense
        works at code 0. The CMFB loop's own figure comes with
@@ -250,7 +250,7 @@ repository yet. The sizing study's figures below come from the run of
      - in part: the search lengthens the X source four times (507/8 um,
        ``study/report.md``, "Lengths for mismatch"), which divides its output
        conductance and its VTH sigma by about four; the cmrr bench then reads
-       64.26 dB at code 0 over 30 seeds. The code-0 gain error at sf, -40 C,
+       63.59 dB at code 0 over 30 seeds at tt. The code-0 gain error at sf, -40 C,
        1.4 V is inside the row on this block; the filter's gds_X Rf criterion
        comes with the revision
      - X source lengthened; the filter term open (the level-shifted follower)

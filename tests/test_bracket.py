@@ -279,30 +279,30 @@ def hand_supply_over_reference():
     i1, i2 = i["i1"] / i["iref"], i["ix"] / i["iref"] - i["i1"] / i["iref"]
     alpha = sizes["alpha"]
     core = 2                                        # RPA, RPB
-    bias = i1 + (i1 + i2) / bridge_pga.PX_REPLICA + 1 + bridge_pga.LOAD_EXCESS * alpha * i2 / sizes["nfl"]
-    halves = 2 * ((i1 + i2) + bridge_pga.LOAD_EXCESS * alpha * i2)
-    cmfb = 2 + 4                                    # CTA, CTB, four followers
+    bias = i1 + (i1 + i2) / bridge_pga.PX_REPLICA + 1 + bridge_pga.LOAD_SHARE * alpha * i2 / sizes["nfl"]
+    halves = 2 * ((i1 + i2) + alpha * i2)           # MX, and ML with MC, which together feed M3
+    cmfb = 2 + bridge_pga.CM_SHIFT_UNITS            # CTA, CTB, CS
     return core + bias + halves + cmfb
 
 
 @pytest.mark.parametrize("netlist", br.NETLISTS)
 def test_supply_current_against_its_copies_by_hand(hot, netlist):
-    # 84.8 by hand, against 95.9 flat and 93.5 in the bracket in ngspice
+    # 76.6 by hand, against 84.5 flat and 84.0 in the bracket in ngspice (ff, 125 C, 1.6 V, code 4)
     hand = hand_supply_over_reference()
     found = hot[netlist]["idd"] * 1e-6 / hot[netlist]["iref"]
     assert abs(found / hand - 1) <= HAND_SUPPLY, f"idd / iref {found:.2f}, by hand {hand:.2f}"
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "M1's sink MD is 18 mV into triode in the bracket at ff, 125 C, 1.6 V, code 4 (VDS 0.475 V, VDSsat 0.493 V): "
-    "its drain sits at M2's VGS and the reference current rises 1.44 times there; the cascode M4 has 42 mV"))
+    "M1's sink MD is 38 mV into triode in the bracket at ff, 125 C, 1.6 V, code 4 (study/block/bracket.md): "
+    "its drain sits at M2's VGS and the reference current rises there; the cascode M4 has 188 mV"))
 def test_saturation_margins_in_the_bracket(hot):
     device, margin = br.least_margin(hot["bracket"])
     assert margin >= br.SATURATION, f"{br.MARGINS[device][0]} {1e3 * margin:.0f} mV"
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "flat, as signoff simulates it, MD and the cascode M4 have 37 mV each at ff, 125 C, 1.6 V, code 4"))
+    "flat, as signoff simulates it, MD has 14 mV at ff, 125 C, 1.6 V, code 4 (study/block/bracket.md)"))
 def test_saturation_margins_flat(hot):
     device, margin = br.least_margin(hot["flat"])
     assert margin >= br.SATURATION, f"{br.MARGINS[device][0]} {1e3 * margin:.0f} mV"

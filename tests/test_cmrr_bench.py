@@ -196,10 +196,7 @@ def test_fallback_runs_once_for_all_three_drives(tmp_path):
 
 # THE BLOCK IN MISMATCH AT FS
 # The row cmrr_mismatch at fs, 27 C, 1.5 V, code 0, in the sample signoff draws
-# with seed 18, where the CMFB amplifier of the first schematic ran out of
-# headroom: 55.97 dB in signoff's run and in this one.
-@pytest.mark.xfail(strict=True, reason="listed miss: cmrr_mismatch at fs, code 0, sample 18 reads 55.97 dB "
-                                       "because the CMFB pair devices leave saturation there")
+# with seed 18, where the first CMFB amplifier ran out of headroom and read 55.97 dB.
 def test_block_holds_60_db_at_fs_in_sample_18(tmp_path):
     netlist = reference.block_netlist(tmp_path).read_text()
     got = cmrr_sensitivity.cmrr(tmp_path / "run", netlist, 0, seed=18, corner="fs")

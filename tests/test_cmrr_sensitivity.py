@@ -208,7 +208,7 @@ def test_every_group_of_the_block_moves_half_p_only(tmp_path):
     text = cs.ref.block_netlist(tmp_path).read_text()
     lines = text.splitlines()
     start, end = subckt_span(lines, cs.bridge_pga.NAME)
-    twin = re.compile(r"X(M\w+n\d*|RFn\d+|RS\d+B\d+|[FS][XO]SN|CB\d|CTB)")
+    twin = re.compile(r"X(M\w+n\d*|RFn\d+|RS\d+B\d+|CB\d|CTB)")
     for name, patterns in cs.GROUPS.items():
         found = cs.instances(text, patterns)
         assert found, name

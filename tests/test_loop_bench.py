@@ -98,7 +98,7 @@ def test_every_break_is_cut_into_the_block():
                                    + [f"XM3{h}{k}" for h in "pn" for k in range(1, alpha + 1)])
     assert re.search(r"^XRFp4 rfp3 xp_prb VSS ", probed, re.M)
     assert re.search(r"^XM2p xp dp_prb VSS VSS ", probed, re.M)
-    assert re.search(r"^XMCn cn cmfb_prb mcn VSS ", probed, re.M)
+    assert re.search(r"^XMCn cn cmfb_prb mcn VDD ", probed, re.M)
     for cut in loop.BREAKS:
         assert f"vprb_{cut.name} {cut.net} {cut.net}_prb dc 0 ac 0" in probed
         assert f"iprb_{cut.name} 0 {cut.net} dc 0 ac 0" in probed
@@ -111,7 +111,7 @@ def test_every_break_is_cut_into_the_block():
     (lambda t: t.replace("XM3p2 cp dp ", "XM3p2 cp dn "), "terminal 2 of XM3p2 is not on dp"),
     (lambda t: re.sub(r"^(XRFp4 rfp3) xp ", r"\1 xq ", t, flags=re.M), "no terminal of XRFp\\* is on xp"),
     (lambda t: t.replace(" cmfb ", " cmfx ").replace(" cmfb\n", " cmfx\n"), "no net cmfb"),
-    (lambda t: t.replace("XCC cmfb VSS", "XCC cmfb cmfb_prb"), "cmfb_prb is already"),
+    (lambda t: t.replace("XCS cmfb nb ", "XCS cmfb_prb nb "), "cmfb_prb is already"),
     (lambda t: t.replace(".subckt bridge_pga ", ".subckt bridge_pgx "), "0 definitions of subckt bridge_pga"),
     (lambda t: t[:t.rindex(".ends")], "no .ends"),
 ])
@@ -291,7 +291,7 @@ def test_every_mos_device_of_the_block_has_its_state_set():
     probed = loop.insert_probes(bridge_pga.netlist(sizes()))
     devices = loop.mos_devices(probed)
     fets = [line for line in probed.splitlines() if re.match(r"^X\S+ .* sky130_fd_pr__[np]fet", line)]
-    assert len(devices) == len(fets) == 103          # the decoder is placed once
+    assert len(devices) == len(fets) == 95           # the decoder is placed once
     assert ("m.xdut.xm1p.msky130_fd_pr__pfet_01v8_lvt", -1) in devices
     assert ("m.xdut.xm4n6.msky130_fd_pr__nfet_03v3_nvt", 1) in devices
     assert ("m.xdut.xdec.xa1.msky130_fd_pr__pfet_01v8_lvt", -1) in devices

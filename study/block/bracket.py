@@ -31,11 +31,12 @@ MARGINS = {
     "m2p": ("M2p", "M2"), "m2n": ("M2n", "M2"), "m3p1": ("M3p1", "M3"), "m3n1": ("M3n1", "M3"),
     "m4p1": ("M4p1", "M4"), "m4n1": ("M4n1", "M4"), "mlp": ("MLp", "ML"), "mln": ("MLn", "ML"),
     "mcp": ("MCp", "MC"), "mcn": ("MCn", "MC"), "mclp": ("MCLp", "MCL"), "mcln": ("MCLn", "MCL"),
-    "sxsp": ("SXSP", "SXS"), "sxsn": ("SXSN", "SXS"), "sosp": ("SOSP", "SOS"), "sosn": ("SOSN", "SOS"),
-    "cta": ("CTA", "CT"), "ctb": ("CTB", "CT"), "bn1": ("BN1", "BN1"), "bn2": ("BN2", "BN2"),
+    "ca1": ("CA1", "CA"), "ca2": ("CA2", "CA"), "cb1": ("CB1", "CA"), "cb2": ("CB2", "CA"),
+    "cta": ("CTA", "CT"), "ctb": ("CTB", "CT"), "cn1": ("CN1", "CN"), "cn2": ("CN2", "CN"),
+    "cf": ("CF", "CF"), "cs": ("CS", "CS"), "bn1": ("BN1", "BN1"), "bn2": ("BN2", "BN2"),
     "bn4": ("BN4", "BN4"),
 }
-# MCL only caps the CMFB sink: below its cap it is meant to sit in triode
+# MCL only caps the CMFB source: below its cap it is meant to sit in triode
 LIMITERS = ("mclp", "mcln")
 OP_FIGURES = (("idd", "iref", "x", "headroom_x", "o", "supply", "pins", "vds_mxp")
               + tuple(f"margin_{d}" for d in MARGINS))
@@ -250,7 +251,7 @@ def summary(results):
         lines.append(f"- {netlist}: least saturation margin {1e3 * least[2]:.0f} mV, "
                      f"{MARGINS[least[1]][0]} at {condition(least[0])}")
         limiter = min(((k, d, f[f"margin_{d}"]) for k, f in runs.items() for d in LIMITERS), key=lambda row: row[2])
-        lines.append(f"- {netlist}: MCL, the CMFB sink's cap and in triode below it, at least "
+        lines.append(f"- {netlist}: MCL, the CMFB source's cap and in triode below it, at least "
                      f"{1e3 * limiter[2]:.0f} mV, {MARGINS[limiter[1]][0]} at {condition(limiter[0])}")
         insane = [k for k, f in runs.items() if f["outside"]]
         lines.append(f"- {netlist}: {len(insane)} of {len(runs)} operating points with a node outside the rails"

@@ -7,7 +7,8 @@
 .param b1 = {floor(gain_code/2) - 2*floor(gain_code/4)}
 .param b0 = {gain_code - 2*floor(gain_code/2)}
 
-* the operating point comes from a ramped transient (optran), as in benches/gain.sp:
+* the operating point comes from a ramped transient (optran), as in benches/gain.sp
+* but 60 us long, since the block takes up to 36 us to start (startup bench):
 * Newton can settle where the res_xhigh_po bodies' voltage coefficient puts the
 * outputs a volt below ground
 .options method=gear
@@ -24,7 +25,7 @@ cloadn outn 0 2p
 
 .control
 set num_threads=1
-optran 0 0 0 200n 30u 10u
+optran 0 0 0 200n 60u 10u
 op
 
 * every node of the solution, for the runner's range check
@@ -74,26 +75,34 @@ let m = abs(@m.xdut.xmlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmlp.m
 echo "margin_mlp = $&m"
 let m = abs(@m.xdut.xmln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmln.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_mln = $&m"
-let m = @m.xdut.xmcp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m = abs(@m.xdut.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_mcp = $&m"
-let m = @m.xdut.xmcn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m = abs(@m.xdut.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_mcn = $&m"
-let m = @m.xdut.xmclp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmclp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m = abs(@m.xdut.xmclp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmclp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_mclp = $&m"
-let m = @m.xdut.xmcln.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcln.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m = abs(@m.xdut.xmcln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcln.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 echo "margin_mcln = $&m"
-let m = @m.xdut.xsxsp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsxsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "margin_sxsp = $&m"
-let m = @m.xdut.xsxsn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsxsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "margin_sxsn = $&m"
-let m = @m.xdut.xsosp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsosp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "margin_sosp = $&m"
-let m = @m.xdut.xsosn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xsosn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "margin_sosn = $&m"
-let m = abs(@m.xdut.xcta.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcta.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m = @m.xdut.xca1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xca1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin_ca1 = $&m"
+let m = @m.xdut.xca2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xca2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin_ca2 = $&m"
+let m = @m.xdut.xcb1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin_cb1 = $&m"
+let m = @m.xdut.xcb2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin_cb2 = $&m"
+let m = @m.xdut.xcta.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcta.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "margin_cta = $&m"
-let m = abs(@m.xdut.xctb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xctb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m = @m.xdut.xctb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xctb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "margin_ctb = $&m"
+let m = abs(@m.xdut.xcn1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcn1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_cn1 = $&m"
+let m = abs(@m.xdut.xcn2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcn2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "margin_cn2 = $&m"
+let m = @m.xdut.xcf.msky130_fd_pr__nfet_03v3_nvt[vds] - @m.xdut.xcf.msky130_fd_pr__nfet_03v3_nvt[vdsat]
+echo "margin_cf = $&m"
+let m = @m.xdut.xcs.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcs.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin_cs = $&m"
 let m = @m.xdut.xbn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "margin_bn1 = $&m"
 let m = @m.xdut.xbn2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]

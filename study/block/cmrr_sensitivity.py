@@ -48,21 +48,19 @@ GROUPS = {
     "M3 (alpha copy)": [r"XM3p\d+"],
     "M4 (native cascode)": [r"XM4p\d+"],
     "ML (output load)": [r"XMLp"],
-    "MC (CMFB sink)": [r"XMCp"],
-    "MCL (CMFB sink cap)": [r"XMCLp"],
-    "FXSP (X sense follower)": [r"XFXSP"],
-    "SXSP (its sink)": [r"XSXSP"],
-    "FOSP (O sense follower)": [r"XFOSP"],
-    "SOSP (its sink)": [r"XSOSP"],
+    "MC (CMFB source)": [r"XMCp"],
+    "MCL (CMFB source cap)": [r"XMCLp"],
     "CA1 (pair A, O side)": [r"XCA1"],
     "CA2 (pair A, X side)": [r"XCA2"],
     "CTA (pair A's tail)": [r"XCTA"],
+    "CN1 (CMFB mirror diode)": [r"XCN1"],
+    "CF (MC's gate follower)": [r"XCF"],
     "RF (feedback units)": [r"XRFp\d+"],
     "RS (INP side of each unit)": [r"XRS\d+A\d+"],
     "SW (Rs switches)": [r"XSW\d+"],
 }
 # groups with no twin in half N: their draw is not a difference of two
-UNPAIRED = ("SW (Rs switches)",)
+UNPAIRED = ("SW (Rs switches)", "CN1 (CMFB mirror diode)", "CF (MC's gate follower)")
 
 INSTANCE = re.compile(r"^(X\S+) (.*?) (sky130_fd_pr__(\w+)) (.*)$")
 

@@ -25,7 +25,7 @@ GAIN_CODE = re.compile(r"^\.param gain_code\s*=\s*([\d.]+)\s*$", re.M)
 ROLES = (
     (r"xm1[pn]", "M1, input follower"), (r"xmd[pn]", "MD, M1's sink"), (r"xmx[pn]", "MX, X source"),
     (r"xm2[pn]", "M2, follower return"), (r"xm3[pn]\d+", "M3, alpha copy"), (r"xm4[pn]\d+", "M4, native cascode"),
-    (r"xml[pn]", "ML, output load"), (r"xmc[pn]", "MC, CMFB sink"), (r"xmcl[pn]", "MCL, CMFB sink cap"),
+    (r"xml[pn]", "ML, output load"), (r"xmc[pn]", "MC, CMFB source"), (r"xmcl[pn]", "MCL, CMFB source cap"),
     (r"rzxrf[pn]\d+", "Rf unit body"), (r"rzxrs\d+[ab]\d+", "Rs unit body"), (r"rzxrref\d+", "RREF body"),
     (r"rzxrvc", "RVC body"), (r"xr\w+\.rend[12]", "resistor head"),
 )

@@ -478,29 +478,32 @@ on this schematic (`signoff/bridge_pga.toml`, `layout = ""`).
 | Rf | four units of the same kind in series from O to X, 1.7 % above the sizes' rf_ohm | the description |
 | decoder | `bridge_pga_decoder`: NOR3, NOR2, an AOI21 and an inverter of nfet_01v8_lvt 1/0.15 um and pfet_01v8_lvt 2/0.35 um; SWBk is low from code k up | the description |
 | reference | a constant-gm cell: pfet diode RPA (2/4 um), RPB of four such units with its source through RREF (two 0.69 x 26.5 um bodies, 167 kOhm) to VDD and its well at its source, an nfet 8/4 um mirror; start-up RSP, RSS, RSK | the description, sized for i1/4 at tt |
-| bias copies | M1's sinks from a diode like MD carrying i1, the X sources from a replica of 15 of MX's 127 fingers, the loads from a one-finger replica carrying 1.25 alpha i2 over 65, the cascode gate from the reference current in a 0.69 x 45 um body (0.15 V at tt) | the description |
-| CMFB | nfet followers on X and O, two pfet pairs comparing O with X (a differential difference amplifier) into an nfet mirror, output net `cmfb` on a 30 x 30 um MIM to VSS, and a sink MC (M2's size) at each half's cascode node, capped by MCL (nfet_01v8_lvt 138.3/8 um) | the description |
+| bias copies | M1's sinks from a diode like MD carrying i1, the X sources from a replica of 15 of MX's 127 fingers, the loads from a one-finger replica carrying 0.75 alpha i2 over 65, the cascode gate from the reference current in a 0.69 x 45 um body (0.15 V at tt) | the description |
+| CMFB | two nfet_01v8_lvt pairs (2 x 2/1 um) comparing O with X on their own gates (a differential difference amplifier), tails from the reference, into a pfet mirror (2 x 16/2 um), output net `cmo` on a 30 x 30 um MIM to VDD; a native follower (0.42/0.9 um, eight reference units) from `cmo` to `cmfb`; a pfet source MC (4 x 8/8 um) into each half's cascode node, capped by MCL (pfet_01v8_lvt 64.185/12 um on the reference gate pb) | the description |
 | output capacitors | two 30 x 30 um MIM units from each output to VSS, which damp the Rf loop at code 0 | the description |
 
 Where the block departs from the study's sizes:
 
 - O sits at X's level. The sizes' 5.6 mV shift is not drawn; the CMFB's own
-  offset decides the DC current in Rf (O from 13 mV below X at fs, 125 C,
-  1.4 V to 8 mV above it at ss, -40 C, 1.6 V, in `study/block/bracket.md`).
+  offset decides the DC current in Rf (O from 6 mV below X at fs, 125 C,
+  1.4 V to 6 mV above it at ss, -40 C, 1.6 V, in `study/block/bracket.md`,
+  flat).
 - The cascode gate is not the study's 0.022 V. A resistor on the reference
   current keeps M3's drain near 0.25 V, because the native cascode's VGS runs
   from -0.17 to -0.03 V over the grid.
-- The loads carry a fixed current 25 % above M3's, and the CMFB sinks the rest
-  at the cascode node. A CMFB that drives the load gates needs its pairs' drains
-  below X less a VGS at sf, -40 C, 1.4 V, where the load gate sits at 0.63 V.
+- The loads carry a fixed 75 % of M3's current, and the CMFB's pfet sources
+  MC feed the rest into the cascode node. MC's gate sits 0.4 to 0.9 V below
+  VDD, so the pairs' drains stay a follower's VGS above their tails; an nfet
+  sink there would need its gate at 0.5 V, under the tails of pairs on X at
+  sf, -40 C, 1.4 V.
 - Rf is four sixths of the sizes' Rs unit, 40.8 kOhm against 40.1 kOhm, so
   that Rs and Rf are made of one unit.
 - The support circuits' sizes (reference, copies, CMFB, decoder, output
   capacitors) are constants of the description, not outputs of the search.
-  MCL is drawn at twice the W and L of the mirror ratio that sets its cap, the
-  same cap with a quarter of the VTH variance, because its mismatch moved the
-  CMFB's correction unequally between the halves (the CMRR sensitivity study
-  below).
+  MCL is drawn at three times the W and L of the mirror ratio that sets its
+  cap, the same cap with a ninth of the VTH variance, and MC is strongly
+  inverted, because their mismatch moves the CMFB's correction unequally
+  between the halves (the CMRR sensitivity study below).
 
 ### Operating point
 
@@ -602,6 +605,14 @@ under `taskset -c 0`, timed the same way. A noise run solved by 20 steps costs
 that needs gmin stepping 3.3 to 4.1. The trnoise run spends about 90 % of its
 time in the 64 us transient.
 
+cmrr_mismatch runs at all five corners since issue 36, so a signoff run makes
+900 cmrr runs (150 on the grid, 750 samples) where it made 300. `signoff sim
+... cmrr --schematic --samples 30` on the CMFB of pfet sources took 711
+core-seconds (user and system, by `/usr/bin/time`) for the 900 under `taskset
+-c 2-7`, signoff's work included, 0.79 core-s a run. The `signoff run` of that
+change under `taskset -c 3-7` took 269 s in its spec stage and 48 s in its
+faults.
+
 In `.ci/run` on a clean clone of 4104824 (this change) under `taskset -c 0,1`,
 the block's stage took 566 s and the whole of CI 1737 s. The build (650 s
 against 403) and the primitives' stage (344 s against 265) took longer in the
@@ -640,7 +651,8 @@ A symmetric schematic gives a common-mode term at the solver's resolution, so
 each ratio stops at a stated ceiling of 200 dB (a term under 1e-10 of the
 differential gain is read as 1e-10 of it, with a note line). A differential
 gain under 1e-3 prints no figure. The rows cmrr (the grid), cmrr_mismatch (30
-seeds at every code) and the stretch row psrr (30 seeds at code 4) read it.
+seeds at every code and each of the five corners) and the stretch row psrr (30
+seeds at tt, code 4) read it.
 `tests/test_cmrr_bench.py` holds its arithmetic on a stand-in of ideal sources
 (`tests/cases/cmrr_standin.sp`) against hand values: a planted gain mismatch
 on the OUTP side and then the OUTN side gives the same 46.02 dB and 56.48 dB,
@@ -673,13 +685,14 @@ kind of term. That term does not grow with the gain, so CMRR rises by about
 | 2 | MX and ML four times, M2 as drawn | 55.51 at code 0 | bandwidth 2.34 MHz; seed 10 hung past 3 minutes in both benches |
 | 3 | MX and ML four times, M2 twice | 61.41, 67.15, 72.06, 75.64, 73.18 | bandwidth 1.33 MHz; the study then gave M1's sink MD 29 %, M2 30 % and MCL 25 % at code 0 |
 | 4 | attempt 3 with MD twice and MCL at twice its W and L | 64.81, 70.26, 74.64, 76.02, 73.73 | |
-| drawn | attempt 4 through the search's lengths for mismatch (`study/sizes.toml`) | 64.26, 70.20, 75.37, 76.21, 73.73 | below |
+| drawn, first CMFB | attempt 4 through the search's lengths for mismatch (`study/sizes.toml`) | 64.26, 70.20, 75.37, 76.21, 73.73 | the CMFB of pfet sources: 63.59, 70.23, 75.55, 74.91, 72.97 (Figures) |
 
 Attempts 1 to 4 ran on scratch copies with an earlier operating-point method
 of the benches (source stepping, then the ramped transient, without the settle
 and repeat checks). The drawn sizes differ from attempt 4 in finger count
-only: the search draws fingers of at most 4 um. On them, at code 0 M2 gives
-37 %, the CMFB sink MC 30 %, M3 11 % and Rf 9 % of the predicted variance.
+only: the search draws fingers of at most 4 um. With the CMFB of pfet sources,
+at code 0 M2 gives 45 %, the CMFB source's cap MCL 17 %, M3 13 % and MC 9 %
+of the predicted variance at tt (`study/block/cmrr_sensitivity.md`).
 
 ### Noise
 
@@ -813,7 +826,7 @@ undriven keeps its loop closed.
 | probe | net cut | moved to the far side | loop |
 |---|---|---|---|
 | rfp, rfn | xp, xn | Rf's end on X (the terminal of XRFp* and XRFn* on that net) | differential, driven in antiphase (row phase_margin, pm_deg) |
-| cm | cmfb | the gates of MCp and MCn, so the CMFB amplifier's output and its capacitor stay on the near side | CMFB (project row cmfb_phase_margin) |
+| cm | cmfb | the gates of MCp and MCn, so the CMFB amplifier, its follower and its capacitor stay on the near side | CMFB (project row cmfb_phase_margin) |
 | dp, dn | dp, dn | the gates of M2 and of every M3 | local, in antiphase and in phase (project row local_phase_margin, the lesser of the two) |
 
 A break whose instance, net or terminal is missing fails the bench. Each loop
@@ -833,7 +846,7 @@ initial condition (`alter @m...[ic]`) and lets each run start plain Newton
 there. Each run then converges in a few iterations. The eight runs' points must
 agree within 1 uV and 1 nA and stay within 1 mV and 0.1 uA of the solved point,
 because the runs stop within ngspice's own tolerance of it (3.5 uV on the
-outputs at tt, 125 C, 1.4 V, where the CMFB is weak). A first form of the bench,
+outputs at tt, 125 C, 1.4 V, with the first CMFB). A first form of the bench,
 which solved every run's point by source stepping, cost 6.2 core-s a run in
 `signoff sim` over the grid. This one costs 4.0 there, signoff's own work
 included, and gave the same 1265 figures within 0.025 deg and the same runs
@@ -842,31 +855,26 @@ within 0.05 deg of 80 (44.034 against 43.984 deg, the run's deck rerun by hand).
 
 Worst figures over the 150 conditions of the grid (five corners, -40, 27 and
 125 C, 1.4 and 1.6 V, codes 0 to 4), from `signoff run signoff/bridge_pga.toml`
-on this change under `taskset -c 0,1` (`study/block/loop.md`, written by
+of this change under `taskset -c 3-7` (`study/block/loop.md`, written by
 `python -m study.block.loop` from that run's folders):
 
 | loop | least margin | where | under 45 deg | no figure |
 |---|---|---|---|---|
-| differential, at Rf | 44.03 deg | sf, 27 C, 1.4 V, code 0 | 7 (all at code 0) | 0 |
-| CMFB | 48.26 deg | sf, 27 C, 1.6 V, code 4 | 0 | 35 |
-| local, antiphase | 29.89 deg | sf, 27 C, 1.4 V, code 0 | 107 | 0 |
-| local, in phase | 22.18 deg | ff, -40 C, 1.4 V, code 4 | 145 | 5 |
+| differential, at Rf | 43.50 deg | sf, -40 C, 1.4 V, code 0 | 7 (all at code 0) | 0 |
+| CMFB | 93.19 deg | sf, 27 C, 1.6 V, code 0 | 0 | 0 |
+| local, antiphase | 29.60 deg | sf, -40 C, 1.4 V, code 0 | 113 | 0 |
+| local, in phase | 21.09 deg | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
 
-- The CMFB loop never reaches |T| = 1 at tt, 125 C, 1.4 V, at ff, 125 C and at
-  fs, 27 and 125 C (0.14 to 0.28 at its peak). At tt, 125 C, 1.4 V the pair
-  device on the cmfb side, CA2, has 46 mV across it against a VDSAT of 92 mV,
-  because the sinks MC need their gate at 0.49 V there and the tail sits only
-  46 mV higher. The CMFB's output range is the next fix, with the revised cell.
+- The CMFB loop crosses 1 in every run, between 0.11 and 0.44 MHz, under the
+  differential loop's crossings. Its return ratio at 1 Hz is small, 1.99 (fs,
+  125 C, 1.6 V) to 5.41 over the grid, because the CMFB's current meets O
+  through Rf/(1 + alpha), about 5.8 kOhm. The first CMFB read 0.0034 at fs,
+  125 C, 1.4 V. O holds X's level within 6 mV (`study/block/bracket.md`).
 - The local loop is the weakest. M1's drain carries the gates of M2 and its six
   copies M3 (750 um2 of gate at L = 4 um), so its pole sits near the crossing. The revised cell of
   architecture section 5.6 adds a series RC at M2's gate for this loop.
-- At fs, 27 C, 1.6 V the in-phase local loop reads T = -1059 at DC, a positive
-  feedback of that gain with the break open. The startup bench settles at that
-  condition, so the closed point is stable, and the loop broken at M2's gate
-  must itself have a pole in the right half plane. A phase margin can't describe
-  that, and the bench gives no figure there.
 - Without the output MIM capacitors (the fault comp_cap_removed) the
-  differential loop reads 20.45 deg at worst (ss, 125 C, 1.4 V, code 0) and 87
+  differential loop reads 20.05 deg at worst (ss, 125 C, 1.4 V, code 0) and 87
   of 150 runs under 45 deg, in `signoff sim` over the grid on a copy of the
   netlist without them, and `tests/test_loop_bench.py` holds the patch at tt,
   27 C, 1.5 V, code 0 (at least 45 deg with them, under 30 without). As a
@@ -881,13 +889,13 @@ Second opinions (architecture section 10):
   (`tests/cases/loop_standin.sp`) meets the hand calculation of each loop within
   2 % in crossover and 1 deg in margin, with the antiphase and in-phase local
   loops made unequal in both orders.
-- At the least differential margin (sf, 27 C, 1.4 V, code 0), a 10 mV
-  differential input step overshoots by 38.8 % and rings at 3.23 MHz
+- At the least differential margin (sf, -40 C, 1.4 V, code 0), a 10 mV
+  differential input step overshoots by 39.4 % and rings at 2.92 MHz
   (`study/block/loop_step.sp`). The decrement between its first two peaks gives
-  a damping of 0.299, which a loop of two poles has at 33.1 deg. A two-pole
-  loop at the differential probe's 44.0 deg would overshoot 24.4 %, and at the
-  local probe's 29.9 deg 41.8 %. The step rings at the weaker local loop's
-  margin, near both crossings (2.68 and 3.42 MHz).
+  a damping of 0.293, which a loop of two poles has at 32.5 deg. A two-pole
+  loop at the differential probe's 43.5 deg would overshoot 25.0 %, and at the
+  local probe's 29.6 deg 42.2 %. The step rings at the weaker local loop's
+  margin, near both crossings (2.44 and 3.07 MHz).
 
 ### Start-up
 
@@ -935,36 +943,44 @@ at ss. The fault is caught at fs, 125 C by about 17 us only.
 
 ### Figures
 
-The figures of `signoff run signoff/bridge_pga.toml` on this schematic, in
-`.ci/run` on a clean clone of 2ea4493 under `taskset -c 0,1` (each row's worst
-over every corner, -40, 27 and 125 C, 1.4 and 1.6 V, and over 30 mismatch
-samples at tt). `signoff sim` with 8 workers gave the same worst figure for
-every row, and the run of the repairs change under "Run cost" printed all 810
-figures of both benches the same to the printed digit. The noise rows come from
-the CI run of 4104824, and the loop and start-up rows, marked, from the
-`signoff run` of this change under `taskset -c 0,1`, which gave the same worst
-figure for every other row.
+The figures of `signoff run signoff/bridge_pga.toml` on this schematic with the
+CMFB of nfet pairs and pfet sources, run in the working tree of this change
+under `taskset -c 3-7` (each row's worst over every corner, -40, 27 and 125 C,
+1.4 and 1.6 V; cmrr_mismatch over 30 mismatch samples at each of the five
+corners, gain_error_mismatch and psrr over 30 samples at tt). `signoff sim`
+bench by bench on a scratch copy of this netlist (the same devices, one comment
+line apart) printed the same worst figure for every row.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| gain_error | -1 to 1 dB | -2.072 dB | fs, 125 C, 1.4 V, code 4 | missed, 5 of 150 runs |
-| gain_error_mismatch | -1 to 1 dB | +0.366 dB | code 3, sample 2 | met |
-| bandwidth_24db | at least 1 MHz | 1.32 MHz | ss, -40 C, 1.4 V | met |
-| supply_current | at most 300 uA | 154.8 uA | ff, 125 C, 1.6 V, code 4 | met |
-| cmrr | at least 60 dB | 117.7 dB | fs, 125 C, 1.4 V, code 0 | met |
-| cmrr_mismatch, code 0 | at least 60 dB | 55.97 dB | fs, 27 C, 1.5 V, sample 18 | missed, 7 of 30 samples at fs (`signoff sim`; 64.26 dB at tt, sample 11) |
-| cmrr_mismatch, code 1 | at least 60 dB | 70.20 dB | sample 11 | met |
-| cmrr_mismatch, code 2 | at least 60 dB | 75.37 dB | sample 11 | met |
-| cmrr_mismatch, code 3 | at least 60 dB | 76.21 dB | sample 2 | met |
-| cmrr_mismatch, code 4 | at least 60 dB | 73.73 dB | sample 2 | met |
-| psrr (stretch) | at least 60 dB | 77.44 dB | sample 26 | met |
+| gain_error | -1 to 1 dB | -2.276 dB | fs, 125 C, 1.4 V, code 4 | missed, 5 of 150 runs |
+| gain_error_mismatch | -1 to 1 dB | +0.453 dB | tt, code 2, sample 18 | met |
+| bandwidth_24db | at least 1 MHz | 1.36 MHz | ss, -40 C, 1.4 V | met |
+| supply_current | at most 300 uA | 158.2 uA | ff, 125 C, 1.6 V, code 4 | met |
+| cmrr | at least 60 dB | 117.0 dB | fs, 125 C, 1.4 V, code 0 | met |
+| cmrr_mismatch, tt | at least 60 dB | 63.59 dB | code 0, sample 25 | met |
+| cmrr_mismatch, ss | at least 60 dB | 62.37 dB | code 0, sample 25 | met |
+| cmrr_mismatch, ff | at least 60 dB | 65.47 dB | code 0, sample 25 | met |
+| cmrr_mismatch, sf | at least 60 dB | 63.55 dB | code 0, sample 25 | met |
+| cmrr_mismatch, fs | at least 60 dB | 62.73 dB | code 0, sample 25 | met |
+| psrr (stretch) | at least 60 dB | 77.80 dB | tt, code 4, sample 26 | met |
 | noise_100k | at most 20 nV/rtHz | 30.33 nV/rtHz | ss, 125 C, 1.4 V | missed, 28 of 30 runs |
-| noise_100 (stretch) | at most 200 nV/rtHz | 412.4 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 |
-| noise_cross_check | 0.8 to 1.25 | 1.0248 | tt | met |
-| phase_margin | at least 45 deg | 44.03 deg | sf, 27 C, 1.4 V, code 0 | missed, 7 of 150 runs (this change's run) |
-| cmfb_phase_margin (project) | at least 45 deg | 48.26 deg where it crosses | sf, 27 C, 1.6 V, code 4 | missed, 35 of 150 runs without a crossing (this change's run) |
-| local_phase_margin (project) | at least 45 deg | 22.18 deg | ff, -40 C, 1.4 V, code 4 | missed, every run (this change's run) |
-| startup_time | at most 50 us | 31.92 us | ss, -40 C, 1.4 V | met (this change's run) |
+| noise_100 (stretch) | at most 200 nV/rtHz | 417.0 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 |
+| noise_cross_check | 0.8 to 1.25 | 1.0249 | tt | met |
+| phase_margin | at least 45 deg | 43.50 deg | sf, -40 C, 1.4 V, code 0 | missed, 7 of 150 runs |
+| cmfb_phase_margin (project) | at least 45 deg | 93.19 deg | sf, 27 C, 1.6 V, code 0 | met, every run crosses |
+| local_phase_margin (project) | at least 45 deg | 21.09 deg | sf, -40 C, 1.4 V, code 4 | missed, every run |
+| startup_time | at most 50 us | 35.65 us | sf, -40 C, 1.4 V | met |
+
+Worst cmrr_mismatch at each corner and code (dB, 30 samples each):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| tt | 63.59 | 70.23 | 75.55 | 74.91 | 72.97 |
+| ss | 62.37 | 68.71 | 75.08 | 77.51 | 75.55 |
+| ff | 65.47 | 72.71 | 73.06 | 72.21 | 70.32 |
+| sf | 63.55 | 69.64 | 75.45 | 80.86 | 79.01 |
+| fs | 62.73 | 68.32 | 68.57 | 67.76 | 65.91 |
 
 The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
 |VTH| falls, X sits near 0.58 V with the inputs at 0.7 V and M1's drain at M2's
@@ -975,12 +991,13 @@ gate (the level-shifted follower). The first sizes missed in 7 of 150 runs,
 -3.80 dB at worst.
 
 The supply current in the resistor's temperature bracket (finding R13,
-`study/block/bracket.md`, nominal sheet resistance) is 174.9 uA at ff, 125 C,
-1.6 V, code 4 (123.1 uA as ngspice simulates it) and 184.7 uA at most (fs,
-125 C, 1.6 V), where the first sizes read 201.8 and 218.7 uA. X keeps 0.220 V
-of room at sf, -40 C, 1.4 V. Saturation margins below 50 mV remain: M1's sink
-MD at 125 C (-50 mV in the bracket at ff, 125 C, 1.6 V, 5 mV flat), and the
-CMFB sink MC in the bracket at -40 C (-268 mV at sf, -40 C, 1.4 V). That
+`study/block/bracket.md`, nominal sheet resistance) is 179.1 uA at ff, 125 C,
+1.6 V, code 4 (125.3 uA as ngspice simulates it) and 193.1 uA at most (fs,
+125 C, 1.6 V). X keeps 0.212 V of room at sf, -40 C, 1.4 V (flat). Saturation
+margins below 50 mV remain: M1's sink MD at 125 C (-38 mV in the bracket at
+ff, 125 C, 1.6 V, 14 mV flat), the CMFB pair device CA1 at sf, -40 C, 1.4 V
+(20 mV flat), the CMFB tail CTB at fs, 125 C, 1.4 V (29 mV flat, 13 mV in the
+bracket) and the follower's sink CS there (30 mV in the bracket). That
 study's operating points are its own deck's, without the benches' checks.
 
 The fault rf_half_units (`tests/faults/rf_half_units.patch`, Rf drawn with two
@@ -997,8 +1014,9 @@ kind of ideal element refused, the decoder's truth table from ngspice),
 `tests/test_bridge_pga_gain.py` (the gain at every code against the law with
 the drawn unit counts, and the gain bench's arithmetic, live check and fallback
 on an ideal stand-in, one with a second, dead state among them),
-`tests/test_cmrr_bench.py` (the cmrr bench on its stand-in, and a point that
-moves between its drives),
+`tests/test_cmrr_bench.py` (the cmrr bench on its stand-in, a point that
+moves between its drives, and the block at fs, 27 C, 1.5 V, code 0 in mismatch
+sample 18 held to 60 dB: 72.19 dB, where the first CMFB read 55.97),
 `tests/test_cmrr_sensitivity.py` (the sensitivity study's netlist copies,
 sigmas and sums against hand values),
 `tests/test_reference.py` (the reference against its hand value, the start-up

@@ -6,26 +6,21 @@ must hold at least 45 degrees at every code and condition of the grid.
 
 | loop | figure | least | where | under the limit | no figure |
 |---|---|---|---|---|---|
-| differential, at Rf | pm_deg | 44.0 | sf, 27 C, 1.4 V, code 0 | 7 | 0 |
-| CMFB | cmfb_pm_deg | 48.3 | sf, 27 C, 1.6 V, code 4 | 0 | 35 |
-| local, antiphase | local_dm_pm_deg | 29.9 | sf, 27 C, 1.4 V, code 0 | 107 | 0 |
-| local, in phase | local_cm_pm_deg | 22.2 | ff, -40 C, 1.4 V, code 4 | 145 | 5 |
-| local, lesser of both | local_pm_deg | 22.2 | ff, -40 C, 1.4 V, code 4 | 145 | 5 |
-
-Loops without a figure, by reason:
-
-- cmfb, 35 runs: probe: |T| never crosses 1. First at ff, 125 C, 1.4 V, code 0.
-- local_cm, 5 runs: probe: T at 1 Hz has phase -180.0 deg, not a positive return ratio; check the probe's sense or start the sweep lower. First at fs, 27 C, 1.6 V, code 0.
+| differential, at Rf | pm_deg | 43.5 | sf, -40 C, 1.4 V, code 0 | 7 | 0 |
+| CMFB | cmfb_pm_deg | 93.2 | sf, 27 C, 1.6 V, code 0 | 0 | 0 |
+| local, antiphase | local_dm_pm_deg | 29.6 | sf, -40 C, 1.4 V, code 0 | 113 | 0 |
+| local, in phase | local_cm_pm_deg | 21.1 | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
+| local, lesser of both | local_pm_deg | 21.1 | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
 
 ## Step at the least differential margin
 
-At sf, 27 C, 1.4 V, code 0, a 10 mV differential input step (study/block/loop_step.sp) moves the
-differential output by 9.76 mV, overshoots by 38.8 % and rings at
-3.23 MHz. The decrement between its first two peaks gives a damping of 0.299,
-which a loop of two poles has at 33.1 degrees. The table below holds the
+At sf, -40 C, 1.4 V, code 0, a 10 mV differential input step (study/block/loop_step.sp) moves the
+differential output by 9.94 mV, overshoots by 39.4 % and rings at
+2.92 MHz. The decrement between its first two peaks gives a damping of 0.293,
+which a loop of two poles has at 32.5 degrees. The table below holds the
 step against a loop of two poles at each probe's margin there.
 
 | probe | margin (deg) | crossing (MHz) | two-pole overshoot |
 |---|---|---|---|
-| differential, at Rf | 44.0 | 2.68 | 24.4 % |
-| local, antiphase | 29.9 | 3.42 | 41.8 % |
+| differential, at Rf | 43.5 | 2.44 | 25.0 % |
+| local, antiphase | 29.6 | 3.07 | 42.2 % |
