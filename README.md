@@ -609,9 +609,11 @@ cmrr_mismatch runs at all five corners since issue 36, so a signoff run makes
 900 cmrr runs (150 on the grid, 750 samples) where it made 300. `signoff sim
 ... cmrr --schematic --samples 30` on the CMFB of pfet sources took 711
 core-seconds (user and system, by `/usr/bin/time`) for the 900 under `taskset
--c 2-7`, signoff's work included, 0.79 core-s a run. The `signoff run` of that
-change under `taskset -c 3-7` took 269 s in its spec stage and 48 s in its
-faults.
+-c 2-7`, signoff's work included, 0.79 core-s a run. The loop bench, timed the
+same way over its 150 runs of the grid, took 268 core-seconds, 1.79 a run,
+against the 4.03 of the table (issue 25's block and run). The
+`signoff run` of that change under `taskset -c 3-7` took 269 s in its spec
+stage and 48 s in its faults.
 
 In `.ci/run` on a clean clone of 4104824 (this change) under `taskset -c 0,1`,
 the block's stage took 566 s and the whole of CI 1737 s. The build (650 s
@@ -949,7 +951,9 @@ under `taskset -c 3-7` (each row's worst over every corner, -40, 27 and 125 C,
 1.4 and 1.6 V; cmrr_mismatch over 30 mismatch samples at each of the five
 corners, gain_error_mismatch and psrr over 30 samples at tt). `signoff sim`
 bench by bench on a scratch copy of this netlist (the same devices, one comment
-line apart) printed the same worst figure for every row.
+line apart) printed the same worst figure for every row but noise_cross_check,
+whose trnoise bench we did not run there; CI's run of the change printed the
+same figures.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
