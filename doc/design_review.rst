@@ -169,8 +169,9 @@ repository yet. The sizing study's figures below come from the run of
        and tc2 at the nominal sheet resistance: 179.1 uA at ff, 125 C, 1.6 V,
        code 4 (125.3 uA flat) and 193.1 uA at most, under 300 uA; X keeps
        0.212 V of room at sf, -40 C, 1.4 V. M1's sink falls out of saturation
-       at 125 C (-38 mV at ff, 125 C, 1.6 V); every CMFB device keeps at least
-       13 mV. The resistor's low and high sheets were not bracketed
+       at 125 C (-38 mV at ff, 125 C, 1.6 V); every CMFB device but MCL, in
+       triode below its cap by design, keeps at least 13 mV. The resistor's
+       low and high sheets were not bracketed
      - supply held in the bracket; the margin of MD open
    * - R14
      - ngspice gives the res_xhigh_po body no thermal noise

@@ -492,10 +492,10 @@ Where the block departs from the study's sizes:
   current keeps M3's drain near 0.25 V, because the native cascode's VGS runs
   from -0.17 to -0.03 V over the grid.
 - The loads carry a fixed 75 % of M3's current, and the CMFB's pfet sources
-  MC feed the rest into the cascode node. MC's gate sits 0.4 to 0.9 V below
-  VDD, so the pairs' drains stay a follower's VGS above their tails; an nfet
-  sink there would need its gate at 0.5 V, under the tails of pairs on X at
-  sf, -40 C, 1.4 V.
+  MC feed the rest into the cascode node. MC's gate sits a pfet's VSG below
+  VDD, and the native follower keeps the amplifier's output above that, so the
+  pairs' drains stay above their tails; an nfet sink there would need its gate
+  at its own VGS, under the tails of nfet pairs on X at -40 C.
 - Rf is four sixths of the sizes' Rs unit, 40.8 kOhm against 40.1 kOhm, so
   that Rs and Rf are made of one unit.
 - The support circuits' sizes (reference, copies, CMFB, decoder, output
