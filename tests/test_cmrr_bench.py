@@ -201,3 +201,12 @@ def test_block_holds_60_db_at_fs_in_sample_18(tmp_path):
     netlist = reference.block_netlist(tmp_path).read_text()
     got = cmrr_sensitivity.cmrr(tmp_path / "run", netlist, 0, seed=18, corner="fs")
     assert got >= 60.0
+
+
+# The row cmrr_mismatch_ends at fs, 125 C, 1.4 V, code 4, in the sample signoff
+# draws with seed 2, where M1's drain (M2's gate) leaves M1 about 0.1 V.
+@pytest.mark.xfail(strict=True, reason="listed miss: M1 leaves saturation at fs, 125 C, 1.4 V")
+def test_block_holds_60_db_at_fs_125_c_in_sample_2(tmp_path):
+    netlist = reference.block_netlist(tmp_path).read_text()
+    got = cmrr_sensitivity.cmrr(tmp_path / "run", netlist, 4, seed=2, corner="fs", temp=125, vdd=1.4)
+    assert got >= 60.0

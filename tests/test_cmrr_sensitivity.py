@@ -319,6 +319,18 @@ def test_header_at_each_transistor_corner():
     assert fs.replace("fs", "tt").replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=18", "seed=1") == tt
 
 
+def test_header_at_the_ends_of_the_range():
+    hot = cs.header(seed=2, corner="fs", temp=125, vdd=1.4)
+    assert ".temp 125\n" in hot and ".param vdd=1.4\n" in hot
+    assert ".temp 27\n" in cs.header() and ".param vdd=1.5\n" in cs.header()
+
+
+@pytest.mark.parametrize("temp, vdd", [(-41, 1.5), (126, 1.5), (27, 1.39), (27, 1.61)])
+def test_header_past_the_range_fails(temp, vdd):
+    with pytest.raises(ValueError):
+        cs.header(temp=temp, vdd=vdd)
+
+
 @pytest.mark.parametrize("corner", ["typical", "FS", ""])
 def test_header_at_an_unknown_corner_fails(corner):
     with pytest.raises(ValueError):

@@ -144,11 +144,13 @@ def perturbed(text, patterns, coefficients, offset_length):
 
 
 # NGSPICE RUNS
-def header(seed=None, corner="tt"):
+def header(seed=None, corner="tt", temp=27, vdd=1.5):
     """signoff's model includes at a corner's transistors (nominal resistors and
-    capacitors), 27 C, 1.5 V, with the mismatch switch on for a seed."""
+    capacitors), a temperature and a supply, with the mismatch switch on for a seed."""
     if corner not in MOS_CORNERS:
         raise ValueError(f"no transistor corner {corner!r}")
+    if not -40 <= temp <= 125 or not 1.4 <= vdd <= 1.6:
+        raise ValueError(f"{temp} C, {vdd} V is outside the specification's range")
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     files = [f"continuous/{name}.spice" for name in (
         f"parameters_fet_{corner}", "parameters_res_nom", "parameters_cap_nom", "models_global",
@@ -162,11 +164,11 @@ def header(seed=None, corner="tt"):
     lines = [f".param MC_MM_SWITCH={switch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {root / name}" for name in files]
-    lines += [f".option seed={seed or 1}", ".temp 27", ".param vdd=1.5"]
+    lines += [f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
-def cmrr(folder, netlist, code, seed=None, corner="tt"):
+def cmrr(folder, netlist, code, seed=None, corner="tt", temp=27, vdd=1.5):
     """cmrr_db of benches/cmrr.sp on netlist at one code; a run with no figure fails."""
     folder.mkdir(parents=True, exist_ok=True)
     title, rest = BENCH.read_text().split("\n", 1)
@@ -175,7 +177,7 @@ def cmrr(folder, netlist, code, seed=None, corner="tt"):
         raise ValueError(f"{BENCH} has {ends} .end lines, not one")
     (folder / f"{bridge_pga.NAME}.spice").write_text(netlist)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "cmrr.sp").write_text(f"{title}\n{header(seed, corner)}.include {bridge_pga.NAME}.spice\n{rest}")
+    (folder / "cmrr.sp").write_text(f"{title}\n{header(seed, corner, temp, vdd)}.include {bridge_pga.NAME}.spice\n{rest}")
     done = subprocess.run(["ngspice", "-b", "cmrr.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "cmrr.log").write_text(log)

@@ -1020,7 +1020,9 @@ the drawn unit counts, and the gain bench's arithmetic, live check and fallback
 on an ideal stand-in, one with a second, dead state among them),
 `tests/test_cmrr_bench.py` (the cmrr bench on its stand-in, a point that
 moves between its drives, and the block at fs, 27 C, 1.5 V, code 0 in mismatch
-sample 18 held to 60 dB: 72.19 dB, where the first CMFB read 55.97),
+sample 18 held to 60 dB: 72.19 dB, where the first CMFB read 55.97; and the
+block at fs, 125 C, 1.4 V, code 4 in sample 2 held to 60 dB, a listed miss at
+40.42 dB, the figure of signoff's row cmrr_mismatch_ends there),
 `tests/test_cmrr_sensitivity.py` (the sensitivity study's netlist copies,
 sigmas and sums against hand values),
 `tests/test_reference.py` (the reference against its hand value, the start-up
