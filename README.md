@@ -946,14 +946,15 @@ at ss. The fault is caught at fs, 125 C by about 17 us only.
 ### Figures
 
 The figures of `signoff run signoff/bridge_pga.toml` on this schematic with the
-CMFB of nfet pairs and pfet sources, run in the working tree of this change
-under `taskset -c 3-7` (each row's worst over every corner, -40, 27 and 125 C,
-1.4 and 1.6 V; cmrr_mismatch over 30 mismatch samples at each of the five
-corners, gain_error_mismatch and psrr over 30 samples at tt). `signoff sim`
-bench by bench on a scratch copy of this netlist (the same devices, one comment
-line apart) printed the same worst figure for every row but noise_cross_check,
-whose trnoise bench we did not run there; CI's run of the change printed the
-same figures.
+CMFB of nfet pairs and pfet sources, run on commit 821bb51 under `taskset -c 3-7`.
+The rows it shares with the run of commit 51c6c45 read the same figures there.
+Each row's figure is its worst over the five corners and over what it runs at:
+- the grid rows (gain_error, bandwidth_24db, noise_100k, supply_current, cmrr,
+  the loop rows, startup_time) at -40, 27 and 125 C, 1.4 and 1.6 V;
+- cmrr_mismatch in 30 mismatch samples at each corner, at 27 C, 1.5 V, every code;
+- cmrr_mismatch_ends in the same 30 samples at each corner, at -40 and 125 C,
+  1.4 and 1.6 V, codes 0 and 4;
+- gain_error_mismatch and psrr in 30 samples at tt, 27 C, 1.5 V.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -967,6 +968,11 @@ same figures.
 | cmrr_mismatch, ff | at least 60 dB | 65.47 dB | code 0, sample 25 | met |
 | cmrr_mismatch, sf | at least 60 dB | 63.55 dB | code 0, sample 25 | met |
 | cmrr_mismatch, fs | at least 60 dB | 62.73 dB | code 0, sample 25 | met |
+| cmrr_mismatch_ends, tt | at least 60 dB | 58.94 dB | -40 C, 1.4 V, code 0, sample 25 | missed, 1 of 240 runs |
+| cmrr_mismatch_ends, ss | at least 60 dB | 56.60 dB | -40 C, 1.4 V, code 0, sample 25 | missed, 2 of 236; 4 runs with no figure |
+| cmrr_mismatch_ends, ff | at least 60 dB | 54.92 dB | 125 C, 1.4 V, code 4, sample 2 | missed, 5 of 239; 1 run with no figure |
+| cmrr_mismatch_ends, sf | at least 60 dB | 51.09 dB | -40 C, 1.4 V, code 0, sample 26 | missed, 8 of 237; 3 runs with no figure |
+| cmrr_mismatch_ends, fs | at least 60 dB | 40.42 dB | 125 C, 1.4 V, code 4, sample 2 | missed, 53 of 239; 1 run with no figure |
 | psrr (stretch) | at least 60 dB | 77.80 dB | tt, code 4, sample 26 | met |
 | noise_100k | at most 20 nV/rtHz | 30.33 nV/rtHz | ss, 125 C, 1.4 V | missed, 28 of 30 runs |
 | noise_100 (stretch) | at most 200 nV/rtHz | 417.0 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 |
@@ -985,6 +991,48 @@ Worst cmrr_mismatch at each corner and code (dB, 30 samples each):
 | ff | 65.47 | 72.71 | 73.06 | 72.21 | 70.32 |
 | sf | 63.55 | 69.64 | 75.45 | 80.86 | 79.01 |
 | fs | 62.73 | 68.32 | 68.57 | 67.76 | 65.91 |
+
+Worst cmrr_mismatch_ends at each corner, temperature, supply and code (dB, 30
+samples each; the sample in brackets; fewer than 30 where runs gave no figure):
+
+| corner | temp (C) | vdd (V) | code 0 | under 60 | code 4 | under 60 |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.4 | 58.94 (25) | 1 of 30 | 77.13 (2) | 0 of 30 |
+| tt | -40 | 1.6 | 60.52 (25) | 0 of 30 | 78.74 (2) | 0 of 30 |
+| tt | 125 | 1.4 | 65.92 (2) | 0 of 30 | 62.43 (2) | 0 of 30 |
+| tt | 125 | 1.6 | 67.93 (25) | 0 of 30 | 68.53 (2) | 0 of 30 |
+| ss | -40 | 1.4 | 56.60 (25) | 1 of 28 | 73.10 (25) | 0 of 29 |
+| ss | -40 | 1.6 | 59.46 (25) | 1 of 30 | 78.59 (25) | 0 of 29 |
+| ss | 125 | 1.4 | 66.76 (25) | 0 of 30 | 67.04 (2) | 0 of 30 |
+| ss | 125 | 1.6 | 66.51 (25) | 0 of 30 | 71.30 (2) | 0 of 30 |
+| ff | -40 | 1.4 | 60.67 (25) | 0 of 30 | 72.95 (2) | 0 of 30 |
+| ff | -40 | 1.6 | 61.75 (25) | 0 of 30 | 75.61 (2) | 0 of 29 |
+| ff | 125 | 1.4 | 58.81 (2) | 1 of 30 | 54.92 (2) | 4 of 30 |
+| ff | 125 | 1.6 | 67.41 (2) | 0 of 30 | 64.33 (2) | 0 of 30 |
+| sf | -40 | 1.4 | 51.09 (26) | 7 of 29 | 65.27 (21) | 0 of 29 |
+| sf | -40 | 1.6 | 59.94 (25) | 1 of 30 | 76.18 (25) | 0 of 29 |
+| sf | 125 | 1.4 | 67.86 (25) | 0 of 30 | 71.01 (2) | 0 of 30 |
+| sf | 125 | 1.6 | 68.19 (25) | 0 of 30 | 73.95 (2) | 0 of 30 |
+| fs | -40 | 1.4 | 59.03 (25) | 1 of 30 | 68.61 (2) | 0 of 30 |
+| fs | -40 | 1.6 | 58.71 (25) | 1 of 29 | 72.35 (2) | 0 of 30 |
+| fs | 125 | 1.4 | 43.88 (2) | 21 of 30 | 40.42 (2) | 24 of 30 |
+| fs | 125 | 1.6 | 57.77 (2) | 1 of 30 | 54.45 (2) | 5 of 30 |
+
+cmrr_mismatch_ends is missed at every corner, and signoff reads it as not
+measured, since 9 of its 1200 runs gave no figure. All nine are at -40 C, and
+in each source stepping failed and ngspice's own transient fallback took over:
+- in seven, the fallback overflowed in a res_xhigh_po body ("out of range for
+  ^"). Three of them printed a figure from the bench's next way, and four ended
+  with none. signoff takes no figure from a log that holds an ngspice error;
+- in two (fs, 1.6 V, code 0, sample 7 and ss, 1.4 V, code 0, sample 22), the
+  log ends inside the fallback.
+
+The misses have two causes:
+- At 125 C, fs and ff, 1.4 V, M1 has no room: its drain is M2's gate (0.48 V),
+  and X sits at 0.58 V. This is the cause of the gain_error miss below.
+- At -40 C, code 0, O follows X's common mode only within the CMFB's return
+  ratio (2 to 5.4), and the halves' mismatch turns what is left into a
+  differential output.
 
 The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
 |VTH| falls, X sits near 0.58 V with the inputs at 0.7 V and M1's drain at M2's
