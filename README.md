@@ -1028,10 +1028,12 @@ in each source stepping failed and ngspice's own transient fallback took over:
   log ends inside the fallback.
 
 The misses have two causes:
-- At 125 C, fs and ff, 1.4 V, M1 has no room: its drain is M2's gate (0.48 V),
-  and X sits at 0.58 V. This is the cause of the gain_error miss below.
+- At 125 C, fs and ff, 1.4 V, M1 has no room: its drain is M2's gate, at
+  0.48 V with X at 0.58 V at fs, code 4 (the operating point quoted in the
+  issue on CMRR at 125 C). This is the cause of the gain_error miss below.
 - At -40 C, code 0, O follows X's common mode only within the CMFB's return
-  ratio (2 to 5.4), and the halves' mismatch turns what is left into a
+  ratio (1.99 to 5.41 at 1 Hz over the grid, from the loop bench's runs of
+  commit 51c6c45), and the halves' mismatch turns what is left into a
   differential output.
 
 The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
