@@ -1036,6 +1036,24 @@ The misses have two causes:
   commit 51c6c45), and the halves' mismatch turns what is left into a
   differential output.
 
+The level-shifted follower of architecture section 5.6 mends the first cause,
+and it is not drawn: the row stands unmet with the block's 40.42 dB. It was
+tried in ten recorded attempts on scratch netlists (the commit messages of
+1b5cf65 and of the change that added this paragraph; the sums and the 62.99 dB
+below are scratch runs of the cmrr bench on 2026-12-24). The best form met 60 dB
+at 125 C in every run (60.91 dB at worst), but each form that met it lost
+conditions that hold now:
+- cmrr_mismatch at sf, 27 C, code 0 fell to 59.88 dB in sample 18. That form
+  runs M1 at twice the search's i1, which the X source carries too. The
+  sensitivity study's method (MG and MP added as groups) puts the sum at that
+  condition at 69.5 dB at one sigma, against 73.0 for the block. A copy at the
+  search's i1 (MD five times as wide) read 62.99 dB in sample 18, but the form
+  at that i1 with MD ten times as wide read 43.7 nV/rtHz at 100 kHz, and at
+  1.5 times the start-up failed.
+- At -40 C, code 0, where the second cause bounds the row, the same sum at sf,
+  1.4 V is 56.1 dB against the block's 61.7, and ff, 1.4 V read 59.92 dB
+  against the block's 60.67.
+
 The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
 |VTH| falls, X sits near 0.58 V with the inputs at 0.7 V and M1's drain at M2's
 VGS leaves M1 out of saturation. The study's search checks M1's room only at
