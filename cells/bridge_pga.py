@@ -45,12 +45,14 @@ START_SENSE = Description(NFET, 5, 0.5, 4)
 START_KICK = Description(NFET, 0.42, 1)      # the start-up device
 VCAS_R = Description(RES, 0.69, 45)          # the cascode gate, about 0.15 V at the reference current
 CM_PAIR = Description(NFET, 2, 1, 2)         # on X and O themselves
-CM_MIRROR = Description(PFET, 16, 2, 2)
+CM_MIRROR = Description(PFET, 16, 2, 4)       # wide for a low VSG: CA1's room at sf, -40 C, 1.4 V
 CM_SHIFT = Description(NATIVE, 0.42, 0.9)    # native follower from the amplifier to MC's gates
 CM_SHIFT_UNITS = 8               # its sink, in reference units
-CM_SOURCE = Description(PFET, 8, 8, 4)       # MC, strongly inverted for matching
+# MC, strongly inverted for matching; three fingers keep its gate, and so the
+# amplifier's output, low enough for the mirror at fs, 125 C
+CM_SOURCE = Description(PFET, 8, 8, 3)
 LOAD_SHARE = 0.75                # the loads' fixed current over M3's; the CMFB sources the rest
-SOURCE_LIMIT = 2.5               # the CMFB source's most current over its nominal
+SOURCE_LIMIT = 3                 # the CMFB source's most current over its nominal
 MCL_AREA = 3                     # MCL's W and L over the mirror's
 CM_CAP = Description(MIM, 30, 30)
 OUT_CAP = Description(MIM, 30, 30)
@@ -283,7 +285,11 @@ def cmfb(n: Lines, s: Sizes, dev: dict):
     n.mos("CF", CM_SHIFT, "VDD", "cmo", "cmfb", "VSS")
     n.mos("CS", scaled(REF_N, CM_SHIFT_UNITS), "cmfb", "nb", "VSS", "VSS")
     # MC's current is capped by MCL, in triode below its cap: with M3 starved at
-    # start-up an uncapped MC would hold c up against it, a second operating point
+    # start-up an uncapped MC would hold c up against it, a second operating point.
+    # MC carries about 1.7 times its nominal at tt, 27 C: a cap of 2.5 left MCL at
+    # its knee at fs, -40 C, setting MC's current in place of the CMFB; a cap of 3.5
+    # (MC at two fingers) left the block unstarted at the end of the startup
+    # bench's record at ss, 27 C, 1.6 V.
     nominal = (1 - LOAD_SHARE) * s["alpha"] * s["i2"]
     cap = scaled(REF_P, SOURCE_LIMIT * nominal / currents(s)["iref"])
     # MCL's VTH moves the CMFB's correction unequally between the halves, so it is

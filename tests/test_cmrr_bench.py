@@ -213,8 +213,7 @@ def test_block_holds_60_db_at_fs_125_c_in_sample_2(tmp_path):
 
 
 # The row cmrr_mismatch_ends at fs, -40 C, 1.6 V, code 0, in the sample signoff
-# draws with seed 25, where the CMFB source MC sits near its cap.
-@pytest.mark.xfail(strict=True, reason="listed miss: the CMFB source MC sits near its cap at fs, -40 C")
+# draws with seed 25, where MC ran at its cap of 2.5 times its nominal and read 58.71 dB.
 def test_block_holds_60_db_at_fs_minus_40_c_in_sample_25(tmp_path):
     netlist = reference.block_netlist(tmp_path).read_text()
     got = cmrr_sensitivity.cmrr(tmp_path / "run", netlist, 0, seed=25, corner="fs", temp=-40, vdd=1.6)

@@ -6,21 +6,21 @@ must hold at least 45 degrees at every code and condition of the grid.
 
 | loop | figure | least | where | under the limit | no figure |
 |---|---|---|---|---|---|
-| differential, at Rf | pm_deg | 43.5 | sf, -40 C, 1.4 V, code 0 | 7 | 0 |
-| CMFB | cmfb_pm_deg | 93.2 | sf, 27 C, 1.6 V, code 0 | 0 | 0 |
-| local, antiphase | local_dm_pm_deg | 29.6 | sf, -40 C, 1.4 V, code 0 | 113 | 0 |
-| local, in phase | local_cm_pm_deg | 21.1 | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
-| local, lesser of both | local_pm_deg | 21.1 | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
+| differential, at Rf | pm_deg | 43.3 | sf, -40 C, 1.4 V, code 0 | 7 | 0 |
+| CMFB | cmfb_pm_deg | 86.4 | ff, 27 C, 1.6 V, code 0 | 0 | 0 |
+| local, antiphase | local_dm_pm_deg | 29.5 | sf, -40 C, 1.4 V, code 0 | 113 | 0 |
+| local, in phase | local_cm_pm_deg | 20.7 | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
+| local, lesser of both | local_pm_deg | 20.7 | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
 
 ## Step at the least differential margin
 
 At sf, -40 C, 1.4 V, code 0, a 10 mV differential input step (study/block/loop_step.sp) moves the
-differential output by 9.94 mV, overshoots by 39.4 % and rings at
-2.92 MHz. The decrement between its first two peaks gives a damping of 0.293,
-which a loop of two poles has at 32.5 degrees. The table below holds the
+differential output by 9.94 mV, overshoots by 39.5 % and rings at
+2.89 MHz. The decrement between its first two peaks gives a damping of 0.292,
+which a loop of two poles has at 32.4 degrees. The table below holds the
 step against a loop of two poles at each probe's margin there.
 
 | probe | margin (deg) | crossing (MHz) | two-pole overshoot |
 |---|---|---|---|
-| differential, at Rf | 43.5 | 2.44 | 25.0 % |
-| local, antiphase | 29.6 | 3.07 | 42.2 % |
+| differential, at Rf | 43.3 | 2.42 | 25.2 % |
+| local, antiphase | 29.5 | 3.04 | 42.3 % |
