@@ -32,12 +32,12 @@ repository yet. The sizing study's figures below come from the run of
      - the block's CMFB takes its reference from X's common mode, so no input
        common-mode current is driven into Rf. The cmrr bench
        (``benches/cmrr.sp``) in ``signoff sim signoff/bridge_pga.toml cmrr
-       --schematic`` and in ``.ci/run`` reads cmrr_mismatch at 62.37 dB at worst
+       --schematic`` and in ``.ci/run`` reads cmrr_mismatch at 64.75 dB at worst
        over the five corners and 30 seeds (ss, code 0; 52.04 dB at tt on the
        first sizes). In
        ``study/block/cmrr_sensitivity.md`` (``python -m
        study.block.cmrr_sensitivity``) a 1 % change of one half's Rf units gives
-       88.1 dB at one sigma at code 0, 5 % of the predicted variance
+       89.7 dB at one sigma at code 0, 4 % of the predicted variance
      - met on the schematic; the extracted netlist with the layout
    * - R3
      - top-rail headroom at 1.4 V, where sf and not ss is the worst corner
@@ -67,7 +67,7 @@ repository yet. The sizing study's figures below come from the run of
        17 % and the load at 15 %. The search now lengthens the X source and
        the load four times and M2 and M1's sink twice (``study/report.md``,
        "Lengths for mismatch"), and the cmrr bench reads cmrr_mismatch at
-       63.59, 70.23, 75.55, 74.91 and 72.97 dB at worst at codes 0 to 4 over
+       66.32, 73.17, 75.83, 75.05 and 73.04 dB at worst at codes 0 to 4 over
        30 seeds at tt
      - met on the schematic; the extracted netlist with the layout
    * - R6
@@ -91,10 +91,10 @@ repository yet. The sizing study's figures below come from the run of
        capacitor at tt. The probe's own tests hold it against hand-calculated
        loops (``tests/test_probe.py``). On the block the loop bench
        (``python -m dhalayoutkit.loop``, ``tests/test_loop_bench.py``) reads the
-       differential loop at 43.50 to 80.16 degrees over the grid in
+       differential loop at 43.29 to 80.14 degrees over the grid in
        ``signoff run signoff/bridge_pga.toml``, and fails any loop that never
        crosses 1. The block's output MIM capacitors are needed: without them
-       (fault comp_cap_removed) the loop reads 20.05 degrees at worst and 87 of
+       (fault comp_cap_removed) the loop reads 20.07 degrees at worst and 87 of
        150 runs under 45, in ``signoff sim`` over the grid, and
        ``tests/test_loop_bench.py`` holds the patch on the block at tt, 27 C,
        1.5 V, code 0. signoff refuses it as a ``[[fault]]`` while phase_margin
@@ -145,8 +145,8 @@ repository yet. The sizing study's figures below come from the run of
        Rs fixed at 8 kOhm and Rf switched, 1, 3, 7, 15 mV and 66.0, 62.5, 61.2,
        60.6 dB
        The block switches Rs with Rf fixed; its cmrr_mismatch row runs every
-       code. The cmrr bench reads the worst seed at 62.37 dB at code 0 and at
-       least 65.91 dB at codes 1 to 4 over the five corners, so the low steps hold
+       code. The cmrr bench reads the worst seed at 64.75 dB at code 0 and at
+       least 66.01 dB at codes 1 to 4 over the five corners, so the low steps hold
      - met on the schematic; the extracted netlist with the layout
    * - R12
      - in-phase probes at Rf's terminals do not measure the CMFB loop
@@ -158,7 +158,7 @@ repository yet. The sizing study's figures below come from the run of
        against a hand-calculated two-pole loop on a stand-in. The first CMFB's
        pfet pair left saturation at fs and 125 C, and cmrr_mismatch missed at fs
        (55.97 dB). With nfet pairs on X and O and pfet sources MC the loop reads
-       93.19 degrees at least, crossing in all 150 runs
+       86.42 degrees at least, crossing in all 150 runs
      - met on the schematic; the extracted netlist with the layout
    * - R13
      - ngspice drops the res_xhigh_po body's temperature coefficients
@@ -251,7 +251,7 @@ repository yet. The sizing study's figures below come from the run of
      - in part: the search lengthens the X source four times (507/8 um,
        ``study/report.md``, "Lengths for mismatch"), which divides its output
        conductance and its VTH sigma by about four; the cmrr bench then reads
-       63.59 dB at code 0 over 30 seeds at tt. The code-0 gain error at sf, -40 C,
+       66.32 dB at code 0 over 30 seeds at tt. The code-0 gain error at sf, -40 C,
        1.4 V is inside the row on this block; the filter's gds_X Rf criterion
        comes with the revision
      - X source lengthened; the filter term open (the level-shifted follower)

@@ -479,14 +479,14 @@ on this schematic (`signoff/bridge_pga.toml`, `layout = ""`).
 | decoder | `bridge_pga_decoder`: NOR3, NOR2, an AOI21 and an inverter of nfet_01v8_lvt 1/0.15 um and pfet_01v8_lvt 2/0.35 um; SWBk is low from code k up | the description |
 | reference | a constant-gm cell: pfet diode RPA (2/4 um), RPB of four such units with its source through RREF (two 0.69 x 26.5 um bodies, 167 kOhm) to VDD and its well at its source, an nfet 8/4 um mirror; start-up RSP, RSS, RSK | the description, sized for i1/4 at tt |
 | bias copies | M1's sinks from a diode like MD carrying i1, the X sources from a replica of 15 of MX's 127 fingers, the loads from a one-finger replica carrying 0.75 alpha i2 over 65, the cascode gate from the reference current in a 0.69 x 45 um body (0.15 V at tt) | the description |
-| CMFB | two nfet_01v8_lvt pairs (2 x 2/1 um) comparing O with X on their own gates (a differential difference amplifier), tails from the reference, into a pfet mirror (2 x 16/2 um), output net `cmo` on a 30 x 30 um MIM to VDD; a native follower (0.42/0.9 um, eight reference units) from `cmo` to `cmfb`; a pfet source MC (4 x 8/8 um) into each half's cascode node, capped by MCL (pfet_01v8_lvt 64.185/12 um on the reference gate pb) | the description |
+| CMFB | two nfet_01v8_lvt pairs (2 x 2/1 um) comparing O with X on their own gates (a differential difference amplifier), tails from the reference, into a pfet mirror (4 x 16/2 um), output net `cmo` on a 30 x 30 um MIM to VDD; a native follower (0.42/0.9 um, eight reference units) from `cmo` to `cmfb`; a pfet source MC (2 x 8/8 um) into each half's cascode node, capped by MCL (pfet_01v8_lvt 97.245/12 um on the reference gate pb) at three times its nominal current | the description |
 | output capacitors | two 30 x 30 um MIM units from each output to VSS, which damp the Rf loop at code 0 | the description |
 
 Where the block departs from the study's sizes:
 
 - O sits at X's level. The sizes' 5.6 mV shift is not drawn; the CMFB's own
-  offset decides the DC current in Rf (O from 6 mV below X at fs, 125 C,
-  1.4 V to 6 mV above it at ss, -40 C, 1.6 V, in `study/block/bracket.md`,
+  offset decides the DC current in Rf (O from 7 mV below X at ff, 125 C,
+  1.4 V to 5 mV above it at ss, -40 C, 1.6 V, in `study/block/bracket.md`,
   flat).
 - The cascode gate is not the study's 0.022 V. A resistor on the reference
   current keeps M3's drain near 0.25 V, because the native cascode's VGS runs
@@ -687,14 +687,15 @@ kind of term. That term does not grow with the gain, so CMRR rises by about
 | 2 | MX and ML four times, M2 as drawn | 55.51 at code 0 | bandwidth 2.34 MHz; seed 10 hung past 3 minutes in both benches |
 | 3 | MX and ML four times, M2 twice | 61.41, 67.15, 72.06, 75.64, 73.18 | bandwidth 1.33 MHz; the study then gave M1's sink MD 29 %, M2 30 % and MCL 25 % at code 0 |
 | 4 | attempt 3 with MD twice and MCL at twice its W and L | 64.81, 70.26, 74.64, 76.02, 73.73 | |
-| drawn, first CMFB | attempt 4 through the search's lengths for mismatch (`study/sizes.toml`) | 64.26, 70.20, 75.37, 76.21, 73.73 | the CMFB of pfet sources: 63.59, 70.23, 75.55, 74.91, 72.97 (Figures) |
+| drawn, first CMFB | attempt 4 through the search's lengths for mismatch (`study/sizes.toml`) | 64.26, 70.20, 75.37, 76.21, 73.73 | the CMFB of pfet sources, as drawn now: 66.32, 73.17, 75.83, 75.05, 73.04 (Figures) |
 
 Attempts 1 to 4 ran on scratch copies with an earlier operating-point method
 of the benches (source stepping, then the ramped transient, without the settle
 and repeat checks). The drawn sizes differ from attempt 4 in finger count
 only: the search draws fingers of at most 4 um. With the CMFB of pfet sources,
-at code 0 M2 gives 45 %, the CMFB source's cap MCL 17 %, M3 13 % and MC 9 %
-of the predicted variance at tt (`study/block/cmrr_sensitivity.md`).
+at code 0 M2 gives 58 %, M3 17 %, M1, MX and the CMFB source's cap MCL 6 %
+each and MC 1 % of the predicted variance at tt (`study/block/cmrr_sensitivity.md`,
+on the CMFB of fdd5826); before it, MCL gave 17 % and MC 9 %.
 
 ### Noise
 
@@ -857,26 +858,27 @@ within 0.05 deg of 80 (44.034 against 43.984 deg, the run's deck rerun by hand).
 
 Worst figures over the 150 conditions of the grid (five corners, -40, 27 and
 125 C, 1.4 and 1.6 V, codes 0 to 4), from `signoff run signoff/bridge_pga.toml`
-of this change under `taskset -c 3-7` (`study/block/loop.md`, written by
+of commit fdd5826 under `taskset -c 2-7` (`study/block/loop.md`, written by
 `python -m study.block.loop` from that run's folders):
 
 | loop | least margin | where | under 45 deg | no figure |
 |---|---|---|---|---|
-| differential, at Rf | 43.50 deg | sf, -40 C, 1.4 V, code 0 | 7 (all at code 0) | 0 |
-| CMFB | 93.19 deg | sf, 27 C, 1.6 V, code 0 | 0 | 0 |
-| local, antiphase | 29.60 deg | sf, -40 C, 1.4 V, code 0 | 113 | 0 |
-| local, in phase | 21.09 deg | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
+| differential, at Rf | 43.29 deg | sf, -40 C, 1.4 V, code 0 | 7 (all at code 0) | 0 |
+| CMFB | 86.42 deg | ff, 27 C, 1.6 V, code 0 | 0 | 0 |
+| local, antiphase | 29.54 deg | sf, -40 C, 1.4 V, code 0 | 113 | 0 |
+| local, in phase | 20.71 deg | sf, -40 C, 1.4 V, code 4 | 150 | 0 |
 
-- The CMFB loop crosses 1 in every run, between 0.11 and 0.44 MHz, under the
-  differential loop's crossings. Its return ratio at 1 Hz is small, 1.99 (fs,
-  125 C, 1.6 V) to 5.41 over the grid, because the CMFB's current meets O
-  through Rf/(1 + alpha), about 5.8 kOhm. The first CMFB read 0.0034 at fs,
-  125 C, 1.4 V. O holds X's level within 6 mV (`study/block/bracket.md`).
+- The CMFB loop crosses 1 in every run, between 0.21 and 0.58 MHz, under the
+  differential loop's crossings. Its return ratio at 1 Hz is small, 2.39 (fs,
+  125 C, 1.6 V) to 5.97 over the grid (1.99 to 5.41 before fdd5826), because
+  the CMFB's current meets O through Rf/(1 + alpha), about 5.8 kOhm. The first
+  CMFB read 0.0034 at fs, 125 C, 1.4 V. O holds X's level within 7 mV
+  (`study/block/bracket.md`).
 - The local loop is the weakest. M1's drain carries the gates of M2 and its six
   copies M3 (750 um2 of gate at L = 4 um), so its pole sits near the crossing. The revised cell of
   architecture section 5.6 adds a series RC at M2's gate for this loop.
 - Without the output MIM capacitors (the fault comp_cap_removed) the
-  differential loop reads 20.05 deg at worst (ss, 125 C, 1.4 V, code 0) and 87
+  differential loop reads 20.07 deg at worst (ss, 125 C, 1.4 V, code 0) and 87
   of 150 runs under 45 deg, in `signoff sim` over the grid on a copy of the
   netlist without them, and `tests/test_loop_bench.py` holds the patch at tt,
   27 C, 1.5 V, code 0 (at least 45 deg with them, under 30 without). As a
@@ -946,8 +948,7 @@ at ss. The fault is caught at fs, 125 C by about 17 us only.
 ### Figures
 
 The figures of `signoff run signoff/bridge_pga.toml` on this schematic with the
-CMFB of nfet pairs and pfet sources, run on commit 821bb51 under `taskset -c 3-7`.
-The rows it shares with the run of commit 51c6c45 read the same figures there.
+CMFB of nfet pairs and pfet sources, run on commit fdd5826 under `taskset -c 2-7`.
 Each row's figure is its worst over the five corners and over what it runs at:
 - the grid rows (gain_error, bandwidth_24db, noise_100k, supply_current, cmrr,
   the loop rows, startup_time) at -40, 27 and 125 C, 1.4 and 1.6 V;
@@ -958,101 +959,117 @@ Each row's figure is its worst over the five corners and over what it runs at:
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| gain_error | -1 to 1 dB | -2.276 dB | fs, 125 C, 1.4 V, code 4 | missed, 5 of 150 runs |
+| gain_error | -1 to 1 dB | -2.268 dB | fs, 125 C, 1.4 V, code 4 | missed, 5 of 150 runs |
 | gain_error_mismatch | -1 to 1 dB | +0.453 dB | tt, code 2, sample 18 | met |
-| bandwidth_24db | at least 1 MHz | 1.36 MHz | ss, -40 C, 1.4 V | met |
-| supply_current | at most 300 uA | 158.2 uA | ff, 125 C, 1.6 V, code 4 | met |
+| bandwidth_24db | at least 1 MHz | 1.35 MHz | ss, -40 C, 1.4 V | met |
+| supply_current | at most 300 uA | 157.7 uA | ff, 125 C, 1.6 V, code 4 | met |
 | cmrr | at least 60 dB | 117.0 dB | fs, 125 C, 1.4 V, code 0 | met |
-| cmrr_mismatch, tt | at least 60 dB | 63.59 dB | code 0, sample 25 | met |
-| cmrr_mismatch, ss | at least 60 dB | 62.37 dB | code 0, sample 25 | met |
-| cmrr_mismatch, ff | at least 60 dB | 65.47 dB | code 0, sample 25 | met |
-| cmrr_mismatch, sf | at least 60 dB | 63.55 dB | code 0, sample 25 | met |
-| cmrr_mismatch, fs | at least 60 dB | 62.73 dB | code 0, sample 25 | met |
-| cmrr_mismatch_ends, tt | at least 60 dB | 58.94 dB | -40 C, 1.4 V, code 0, sample 25 | missed, 1 of 240 runs |
-| cmrr_mismatch_ends, ss | at least 60 dB | 56.60 dB | -40 C, 1.4 V, code 0, sample 25 | missed, 2 of 236; 4 runs with no figure |
-| cmrr_mismatch_ends, ff | at least 60 dB | 54.92 dB | 125 C, 1.4 V, code 4, sample 2 | missed, 5 of 239; 1 run with no figure |
-| cmrr_mismatch_ends, sf | at least 60 dB | 51.09 dB | -40 C, 1.4 V, code 0, sample 26 | missed, 8 of 237; 3 runs with no figure |
-| cmrr_mismatch_ends, fs | at least 60 dB | 40.42 dB | 125 C, 1.4 V, code 4, sample 2 | missed, 53 of 239; 1 run with no figure |
-| psrr (stretch) | at least 60 dB | 77.80 dB | tt, code 4, sample 26 | met |
+| cmrr_mismatch, tt | at least 60 dB | 66.32 dB | code 0, sample 25 | met |
+| cmrr_mismatch, ss | at least 60 dB | 64.75 dB | code 0, sample 25 | met |
+| cmrr_mismatch, ff | at least 60 dB | 68.49 dB | code 0, sample 25 | met |
+| cmrr_mismatch, sf | at least 60 dB | 64.92 dB | code 0, sample 25 | met |
+| cmrr_mismatch, fs | at least 60 dB | 66.01 dB | code 4, sample 2 | met |
+| cmrr_mismatch_ends, tt | at least 60 dB | 60.87 dB | -40 C, 1.4 V, code 0, sample 25 | held in all 240 runs |
+| cmrr_mismatch_ends, ss | at least 60 dB | 58.07 dB | -40 C, 1.4 V, code 0, sample 25 | missed, 1 of 237; 3 runs with no figure |
+| cmrr_mismatch_ends, ff | at least 60 dB | 54.93 dB | 125 C, 1.4 V, code 4, sample 2 | missed, 5 of 239; 1 run with no figure |
+| cmrr_mismatch_ends, sf | at least 60 dB | 53.94 dB | -40 C, 1.4 V, code 0, sample 25 | missed, 6 of 233; 7 runs with no figure |
+| cmrr_mismatch_ends, fs | at least 60 dB | 40.41 dB | 125 C, 1.4 V, code 4, sample 2 | missed, 52 of 239; 1 run with no figure |
+| psrr (stretch) | at least 60 dB | 77.78 dB | tt, code 4, sample 26 | met |
 | noise_100k | at most 20 nV/rtHz | 30.33 nV/rtHz | ss, 125 C, 1.4 V | missed, 28 of 30 runs |
-| noise_100 (stretch) | at most 200 nV/rtHz | 417.0 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 |
-| noise_cross_check | 0.8 to 1.25 | 1.0249 | tt | met |
-| phase_margin | at least 45 deg | 43.50 deg | sf, -40 C, 1.4 V, code 0 | missed, 7 of 150 runs |
-| cmfb_phase_margin (project) | at least 45 deg | 93.19 deg | sf, 27 C, 1.6 V, code 0 | met, every run crosses |
-| local_phase_margin (project) | at least 45 deg | 21.09 deg | sf, -40 C, 1.4 V, code 4 | missed, every run |
-| startup_time | at most 50 us | 35.65 us | sf, -40 C, 1.4 V | met |
+| noise_100 (stretch) | at most 200 nV/rtHz | 416.9 nV/rtHz | fs, 125 C, 1.4 V | missed, 30 of 30 |
+| noise_cross_check | 0.8 to 1.25 | 1.0250 | tt | met |
+| phase_margin | at least 45 deg | 43.29 deg | sf, -40 C, 1.4 V, code 0 | missed, 7 of 150 runs |
+| cmfb_phase_margin (project) | at least 45 deg | 86.42 deg | ff, 27 C, 1.6 V, code 0 | met, every run crosses |
+| local_phase_margin (project) | at least 45 deg | 20.71 deg | sf, -40 C, 1.4 V, code 4 | missed, every run |
+| startup_time | at most 50 us | 38.92 us | sf, -40 C, 1.4 V | met |
 
 Worst cmrr_mismatch at each corner and code (dB, 30 samples each):
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 |
 |---|---|---|---|---|---|
-| tt | 63.59 | 70.23 | 75.55 | 74.91 | 72.97 |
-| ss | 62.37 | 68.71 | 75.08 | 77.51 | 75.55 |
-| ff | 65.47 | 72.71 | 73.06 | 72.21 | 70.32 |
-| sf | 63.55 | 69.64 | 75.45 | 80.86 | 79.01 |
-| fs | 62.73 | 68.32 | 68.57 | 67.76 | 65.91 |
+| tt | 66.32 | 73.17 | 75.83 | 75.05 | 73.04 |
+| ss | 64.75 | 71.16 | 77.76 | 77.69 | 75.64 |
+| ff | 68.49 | 73.28 | 73.25 | 72.30 | 70.36 |
+| sf | 64.92 | 71.01 | 76.85 | 80.98 | 79.06 |
+| fs | 67.19 | 69.31 | 69.05 | 67.98 | 66.01 |
 
 Worst cmrr_mismatch_ends at each corner, temperature, supply and code (dB, 30
 samples each; the sample in brackets; fewer than 30 where runs gave no figure):
 
 | corner | temp (C) | vdd (V) | code 0 | under 60 | code 4 | under 60 |
 |---|---|---|---|---|---|---|
-| tt | -40 | 1.4 | 58.94 (25) | 1 of 30 | 77.13 (2) | 0 of 30 |
-| tt | -40 | 1.6 | 60.52 (25) | 0 of 30 | 78.74 (2) | 0 of 30 |
-| tt | 125 | 1.4 | 65.92 (2) | 0 of 30 | 62.43 (2) | 0 of 30 |
-| tt | 125 | 1.6 | 67.93 (25) | 0 of 30 | 68.53 (2) | 0 of 30 |
-| ss | -40 | 1.4 | 56.60 (25) | 1 of 28 | 73.10 (25) | 0 of 29 |
-| ss | -40 | 1.6 | 59.46 (25) | 1 of 30 | 78.59 (25) | 0 of 29 |
-| ss | 125 | 1.4 | 66.76 (25) | 0 of 30 | 67.04 (2) | 0 of 30 |
-| ss | 125 | 1.6 | 66.51 (25) | 0 of 30 | 71.30 (2) | 0 of 30 |
-| ff | -40 | 1.4 | 60.67 (25) | 0 of 30 | 72.95 (2) | 0 of 30 |
-| ff | -40 | 1.6 | 61.75 (25) | 0 of 30 | 75.61 (2) | 0 of 29 |
-| ff | 125 | 1.4 | 58.81 (2) | 1 of 30 | 54.92 (2) | 4 of 30 |
-| ff | 125 | 1.6 | 67.41 (2) | 0 of 30 | 64.33 (2) | 0 of 30 |
-| sf | -40 | 1.4 | 51.09 (26) | 7 of 29 | 65.27 (21) | 0 of 29 |
-| sf | -40 | 1.6 | 59.94 (25) | 1 of 30 | 76.18 (25) | 0 of 29 |
-| sf | 125 | 1.4 | 67.86 (25) | 0 of 30 | 71.01 (2) | 0 of 30 |
-| sf | 125 | 1.6 | 68.19 (25) | 0 of 30 | 73.95 (2) | 0 of 30 |
-| fs | -40 | 1.4 | 59.03 (25) | 1 of 30 | 68.61 (2) | 0 of 30 |
-| fs | -40 | 1.6 | 58.71 (25) | 1 of 29 | 72.35 (2) | 0 of 30 |
-| fs | 125 | 1.4 | 43.88 (2) | 21 of 30 | 40.42 (2) | 24 of 30 |
-| fs | 125 | 1.6 | 57.77 (2) | 1 of 30 | 54.45 (2) | 5 of 30 |
+| tt | -40 | 1.4 | 60.87 (25) | 0 of 30 | 77.28 (2) | 0 of 30 |
+| tt | -40 | 1.6 | 62.41 (25) | 0 of 30 | 78.86 (2) | 0 of 30 |
+| tt | 125 | 1.4 | 66.42 (2) | 0 of 30 | 62.45 (2) | 0 of 30 |
+| tt | 125 | 1.6 | 71.53 (2) | 0 of 30 | 68.57 (2) | 0 of 30 |
+| ss | -40 | 1.4 | 58.07 (25) | 1 of 30 | 73.95 (25) | 0 of 30 |
+| ss | -40 | 1.6 | 61.08 (25) | 0 of 29 | 79.75 (25) | 0 of 28 |
+| ss | 125 | 1.4 | 70.26 (2) | 0 of 30 | 67.08 (2) | 0 of 30 |
+| ss | 125 | 1.6 | 70.01 (25) | 0 of 30 | 71.36 (2) | 0 of 30 |
+| ff | -40 | 1.4 | 62.83 (25) | 0 of 30 | 73.03 (2) | 0 of 30 |
+| ff | -40 | 1.6 | 63.76 (25) | 0 of 30 | 75.68 (2) | 0 of 29 |
+| ff | 125 | 1.4 | 59.07 (2) | 1 of 30 | 54.93 (2) | 4 of 30 |
+| ff | 125 | 1.6 | 67.95 (2) | 0 of 30 | 64.36 (2) | 0 of 30 |
+| sf | -40 | 1.4 | 53.94 (25) | 6 of 26 | 65.79 (28) | 0 of 28 |
+| sf | -40 | 1.6 | 60.73 (25) | 0 of 30 | 76.63 (25) | 0 of 29 |
+| sf | 125 | 1.4 | 70.29 (25) | 0 of 30 | 71.04 (2) | 0 of 30 |
+| sf | 125 | 1.6 | 70.42 (25) | 0 of 30 | 74.00 (2) | 0 of 30 |
+| fs | -40 | 1.4 | 60.99 (25) | 0 of 30 | 68.87 (2) | 0 of 30 |
+| fs | -40 | 1.6 | 61.61 (25) | 0 of 29 | 72.59 (2) | 0 of 30 |
+| fs | 125 | 1.4 | 43.95 (2) | 21 of 30 | 40.41 (2) | 24 of 30 |
+| fs | 125 | 1.6 | 58.25 (2) | 1 of 30 | 54.47 (2) | 6 of 30 |
 
-cmrr_mismatch_ends is missed at every corner, and signoff reads it as not
-measured, since 9 of its 1200 runs gave no figure. All nine are at -40 C, and
-in each source stepping failed and ngspice's own transient fallback took over:
+cmrr_mismatch_ends is missed at 8 of its 40 conditions (at ss, ff, sf and
+fs), and signoff reads it as not measured, since 12 of its 1200 runs gave no
+figure. All twelve are at -40 C, and in each source stepping failed and
+ngspice's own transient fallback took over:
 - in seven, the fallback overflowed in a res_xhigh_po body ("out of range for
-  ^"). Three of them printed a figure from the bench's next way, and four ended
-  with none. signoff takes no figure from a log that holds an ngspice error;
-- in two (fs, 1.6 V, code 0, sample 7 and ss, 1.4 V, code 0, sample 22), the
-  log ends inside the fallback.
+  ^"). Each printed a figure from the bench's next way, but signoff takes no
+  figure from a log that holds an ngspice error;
+- in two (sf, 1.4 V, code 0, sample 30 and ss, 1.6 V, code 4, sample 21), the
+  fallback stopped at "timestep too small";
+- in two (fs, 1.6 V, code 0, sample 8 and sf, 1.6 V, code 4, sample 9), the log
+  ends inside the fallback, and in one (sf, 1.4 V, code 0, sample 4) after
+  singular-matrix warnings.
 
 The misses have two causes:
-- At 125 C, fs and ff, 1.4 V, M1 has no room: its drain is M2's gate, at
-  0.48 V with X at 0.58 V at fs, code 4 (the operating point quoted in the
-  issue on CMRR at 125 C). This is the cause of the gain_error miss below.
-- At -40 C, code 0, O follows X's common mode only within the CMFB's return
-  ratio (1.99 to 5.41 at 1 Hz over the grid, from the loop bench's runs of
-  commit 51c6c45), and the halves' mismatch turns what is left into a
-  differential output.
+- At 125 C, fs and ff, 1.4 V, and fs, 1.6 V, M1 has no room: its drain is M2's
+  gate, at 0.48 V with X at 0.58 V at fs, 1.4 V, code 4 (the operating point
+  quoted in the issue on CMRR at 125 C). This is the cause of the gain_error
+  miss below.
+- At sf and ss, -40 C, 1.4 V, code 0, X sits highest (1.19 V at sf), and the X
+  source and the load have the least room, so the common-mode current that
+  their output conductances give is largest there, and the halves' mismatch
+  turns it into a differential output: M2 first, then the X source, M1's
+  sink and M3 (the sensitivity study's method at sf, -40 C, 1.4 V, code 0, a
+  scratch run of 2026-12-24; M1's group gave no figure there).
+
+Five of the -40 C conditions at code 0 (tt, 1.4 V; ss and sf, 1.6 V; fs at
+both supplies) hold only from the change that drew MC with three fingers, its
+cap at three times its nominal and the CMFB mirror with four (fdd5826).
+Before it, fs, -40 C, 1.6 V, code 0 read 58.71 dB in sample 25. MC then ran at
+its cap MCL's knee (MCL at 0.210 V against a VDSAT of 0.211 V in that sample),
+so MCL, not the CMFB, set MC's current. The CMFB's return ratio was not the limit there: a copy with the
+amplifier's devices four times as long read a return ratio of 10.5 and
+57.50 dB in the same sample (scratch runs of 2026-12-24).
 
 The level-shifted follower of architecture section 5.6 mends the first cause,
-and it is not drawn: the row stands unmet with the block's 40.42 dB. It was
+and it is not drawn: the row stands unmet with the block's 40.41 dB. It was
 tried in ten recorded attempts on scratch netlists (the commit messages of
 1b5cf65 and of the change that added this paragraph; the sums and the 62.99 dB
 below are scratch runs of the cmrr bench on 2026-12-24). The best form met 60 dB
 at 125 C in every run (60.91 dB at worst), but each form that met it lost
-conditions that hold now:
+conditions that the block held with the CMFB before fdd5826:
 - cmrr_mismatch at sf, 27 C, code 0 fell to 59.88 dB in sample 18. That form
   runs M1 at twice the search's i1, which the X source carries too. The
   sensitivity study's method (MG and MP added as groups) puts the sum at that
-  condition at 69.5 dB at one sigma, against 73.0 for the block. A copy at the
+  condition at 69.5 dB at one sigma, against 73.0 for that block. A copy at the
   search's i1 (MD five times as wide) read 62.99 dB in sample 18, but the form
   at that i1 with MD ten times as wide read 43.7 nV/rtHz at 100 kHz, and at
   1.5 times the start-up failed.
 - At -40 C, code 0, where the second cause bounds the row, the same sum at sf,
-  1.4 V is 56.1 dB against the block's 61.7, and ff, 1.4 V read 59.92 dB
-  against the block's 60.67.
+  1.4 V is 56.1 dB against that block's 61.7, and ff, 1.4 V read 59.92 dB
+  against its 60.67.
 
 The five runs that miss gain_error lie at 125 C, fs and ff, 1.4 V, where M1's
 |VTH| falls, X sits near 0.58 V with the inputs at 0.7 V and M1's drain at M2's
@@ -1063,14 +1080,16 @@ gate (the level-shifted follower). The first sizes missed in 7 of 150 runs,
 -3.80 dB at worst.
 
 The supply current in the resistor's temperature bracket (finding R13,
-`study/block/bracket.md`, nominal sheet resistance) is 179.1 uA at ff, 125 C,
-1.6 V, code 4 (125.3 uA as ngspice simulates it) and 193.1 uA at most (fs,
+`study/block/bracket.md`, nominal sheet resistance) is 178.7 uA at ff, 125 C,
+1.6 V, code 4 (124.9 uA as ngspice simulates it) and 192.8 uA at most (fs,
 125 C, 1.6 V). X keeps 0.212 V of room at sf, -40 C, 1.4 V (flat). Saturation
-margins below 50 mV remain: M1's sink MD at 125 C (-38 mV in the bracket at
-ff, 125 C, 1.6 V, 14 mV flat), the CMFB pair device CA1 at sf, -40 C, 1.4 V
-(20 mV flat), the CMFB tail CTB at fs, 125 C, 1.4 V (29 mV flat, 13 mV in the
-bracket) and the follower's sink CS there (30 mV in the bracket). That
-study's operating points are its own deck's, without the benches' checks.
+margins below 50 mV remain: M1's sink MD at 125 C (-39 mV in the bracket at
+ff, 125 C, 1.6 V, 14 mV flat), the CMFB tail CTB at fs, 125 C, 1.4 V (29 mV
+flat, 14 mV in the bracket) and the CMFB mirror's diode CN1 there (24 mV flat;
+a diode's drain is its gate, so the margin is its VSG less BSIM4's VDSAT, and
+the device is not near triode). The CMFB pair device CA1 has 54 mV at sf, -40 C, 1.4 V
+(20 mV before the mirror was drawn with four fingers). That study's operating
+points are its own deck's, without the benches' checks.
 
 The fault rf_half_units (`tests/faults/rf_half_units.patch`, Rf drawn with two
 units in place of four) is a `[[fault]]` of `signoff/bridge_pga.toml` on
@@ -1088,9 +1107,11 @@ the drawn unit counts, and the gain bench's arithmetic, live check and fallback
 on an ideal stand-in, one with a second, dead state among them),
 `tests/test_cmrr_bench.py` (the cmrr bench on its stand-in, a point that
 moves between its drives, and the block at fs, 27 C, 1.5 V, code 0 in mismatch
-sample 18 held to 60 dB: 72.19 dB, where the first CMFB read 55.97; and the
-block at fs, 125 C, 1.4 V, code 4 in sample 2 held to 60 dB, a listed miss at
-40.42 dB, the figure of signoff's row cmrr_mismatch_ends there),
+sample 18 held to 60 dB: 75.92 dB, where the first CMFB read 55.97; the block
+at fs, -40 C, 1.6 V, code 0 in sample 25 held to 60 dB: 61.61 dB, where MC ran
+at its cap before fdd5826 and read 58.71; and the block at fs, 125 C, 1.4 V,
+code 4 in sample 2 held to 60 dB, a listed miss at 40.41 dB, the figure of
+signoff's row cmrr_mismatch_ends there),
 `tests/test_cmrr_sensitivity.py` (the sensitivity study's netlist copies,
 sigmas and sums against hand values),
 `tests/test_reference.py` (the reference against its hand value, the start-up
