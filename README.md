@@ -479,7 +479,7 @@ on this schematic (`signoff/bridge_pga.toml`, `layout = ""`).
 | decoder | `bridge_pga_decoder`: NOR3, NOR2, an AOI21 and an inverter of nfet_01v8_lvt 1/0.15 um and pfet_01v8_lvt 2/0.35 um; SWBk is low from code k up | the description |
 | reference | a constant-gm cell: pfet diode RPA (2/4 um), RPB of four such units with its source through RREF (two 0.69 x 26.5 um bodies, 167 kOhm) to VDD and its well at its source, an nfet 8/4 um mirror; start-up RSP, RSS, RSK | the description, sized for i1/4 at tt |
 | bias copies | M1's sinks from a diode like MD carrying i1, the X sources from a replica of 15 of MX's 127 fingers, the loads from a one-finger replica carrying 0.75 alpha i2 over 65, the cascode gate from the reference current in a 0.69 x 45 um body (0.15 V at tt) | the description |
-| CMFB | two nfet_01v8_lvt pairs (2 x 2/1 um) comparing O with X on their own gates (a differential difference amplifier), tails from the reference, into a pfet mirror (4 x 16/2 um), output net `cmo` on a 30 x 30 um MIM to VDD; a native follower (0.42/0.9 um, eight reference units) from `cmo` to `cmfb`; a pfet source MC (2 x 8/8 um) into each half's cascode node, capped by MCL (pfet_01v8_lvt 97.245/12 um on the reference gate pb) at three times its nominal current | the description |
+| CMFB | two nfet_01v8_lvt pairs (2 x 2/1 um) comparing O with X on their own gates (a differential difference amplifier), tails from the reference, into a pfet mirror (4 x 16/2 um), output net `cmo` on a 30 x 30 um MIM to VDD; a native follower (0.42/0.9 um, eight reference units) from `cmo` to `cmfb`; a pfet source MC (3 x 8/8 um) into each half's cascode node, capped by MCL (pfet_01v8_lvt 97.245/12 um on the reference gate pb) at three times its nominal current | the description |
 | output capacitors | two 30 x 30 um MIM units from each output to VSS, which damp the Rf loop at code 0 | the description |
 
 Where the block departs from the study's sizes:
@@ -1049,14 +1049,15 @@ both supplies) hold only from the change that drew MC with three fingers, its
 cap at three times its nominal and the CMFB mirror with four (fdd5826).
 Before it, fs, -40 C, 1.6 V, code 0 read 58.71 dB in sample 25. MC then ran at
 its cap MCL's knee (MCL at 0.210 V against a VDSAT of 0.211 V in that sample),
-so MCL, not the CMFB, set MC's current. The CMFB's return ratio was not the limit there: a copy with the
-amplifier's devices four times as long read a return ratio of 10.5 and
-57.50 dB in the same sample (scratch runs of 2026-12-24).
+so MCL, not the CMFB, set MC's current. The CMFB's return ratio was not the
+limit there: a copy with the amplifier's devices four times as long read a
+return ratio of 10.5 and 57.50 dB in the same sample (scratch runs of
+2026-12-24).
 
 The level-shifted follower of architecture section 5.6 mends the first cause,
 and it is not drawn: the row stands unmet with the block's 40.41 dB. It was
 tried in ten recorded attempts on scratch netlists (the commit messages of
-1b5cf65 and of the change that added this paragraph; the sums and the 62.99 dB
+1b5cf65 and eeab727; the sums and the 62.99 dB
 below are scratch runs of the cmrr bench on 2026-12-24). The best form met 60 dB
 at 125 C in every run (60.91 dB at worst), but each form that met it lost
 conditions that the block held with the CMFB before fdd5826:
@@ -1087,8 +1088,8 @@ margins below 50 mV remain: M1's sink MD at 125 C (-39 mV in the bracket at
 ff, 125 C, 1.6 V, 14 mV flat), the CMFB tail CTB at fs, 125 C, 1.4 V (29 mV
 flat, 14 mV in the bracket) and the CMFB mirror's diode CN1 there (24 mV flat;
 a diode's drain is its gate, so the margin is its VSG less BSIM4's VDSAT, and
-the device is not near triode). The CMFB pair device CA1 has 54 mV at sf, -40 C, 1.4 V
-(20 mV before the mirror was drawn with four fingers). That study's operating
+the device is not near triode). The CMFB pair device CA1 has 54 mV at sf,
+-40 C, 1.4 V (20 mV before the mirror was drawn with four fingers). That study's operating
 points are its own deck's, without the benches' checks.
 
 The fault rf_half_units (`tests/faults/rf_half_units.patch`, Rf drawn with two
